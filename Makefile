@@ -1,0 +1,41 @@
+# make        builds every layout and netlist and signs them off
+# make test   runs the unit tests, then the same build and sign-off
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
+
+CELLS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' design/sweeps.toml)
+GDS := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+SOURCES := $(shell find verlay -name '*.py') design/sweeps.toml
+
+.PHONY: all build signoff test unit clean
+
+all: signoff
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build: $(GDS) $(SPICE)
+
+build/gds/%.gds build/spice/%.spice: $(SOURCES) | $(VENV)/ready
+	$(PY) -m verlay.build $*
+
+signoff: build
+	signoff run signoff/primitives.toml
+
+unit: | $(VENV)/ready
+	$(PY) -m pytest -q tests
+
+# unit tests first, so that a broken generator stops before the slow sign-off
+test: unit
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Layout primitives for the thick-oxide devices of IHP SG13G2."""

@@ -1,0 +1,153 @@
+"""Closed guard rings of contacted diffusion with Metal1 over their whole length."""
+
+import klayout.db as db
+
+from .. import kit
+from ..checks import ParameterError, check_count, check_device, check_grid, check_size
+from ..devices import FINGERS_MAX, TRACK_WIDTH, alternate, row, transistor_schematic
+from ..route import box, cut_positions, new_layout, nm, pin, snap
+from ..spice import Subckt
+
+KINDS = ("substrate", "nwell", "both")
+
+RING_WIDTH = 360         # Activ and Metal1 band
+CONT_PITCH = 400
+WELL_ENCLOSURE = 240     # NW.e
+WELL_TO_TAP = 620        # NW.f1, also clear of NW.f
+PSD_ENCLOSURE = 100      # pSD.c1 is 30
+INNER_MIN = 1.0
+INNER_MAX = 2000.0
+
+
+def check(kind, inner_width, inner_height):
+    if kind not in KINDS:
+        raise ParameterError(f"kind = {kind!r} is not one of {', '.join(KINDS)}")
+    for name, value in (("inner_width", inner_width), ("inner_height", inner_height)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ParameterError(f"{name} = {value!r} is not a number in um")
+        if not INNER_MIN <= value <= INNER_MAX:
+            raise ParameterError(f"{name} = {value} um is outside {INNER_MIN} to {INNER_MAX} um")
+        check_grid(name, value)
+
+
+def band_boxes(inner, width):
+    """The four sides of a band around inner; the bottom and top sides carry the corners."""
+    outer = inner.enlarged(width, width)
+    return [
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+def _contacts(cell, inner, width):
+    cont = nm(kit.RULES["Cnt.a"])
+    half = cont // 2
+    offset = width // 2
+    outer = inner.enlarged(width, width)
+    xs = cut_positions(outer.left + 100, outer.right - 100, cont, CONT_PITCH - cont)
+    for y in (outer.bottom + offset, outer.top - offset):
+        for x in xs:
+            box(cell, "Cont", x - half, y - half, x + half, y + half)
+    ys = cut_positions(inner.bottom + 100, inner.top - 100, cont, CONT_PITCH - cont)
+    for x in (outer.left + offset, outer.right - offset):
+        for y in ys:
+            box(cell, "Cont", x - half, y - half, x + half, y + half)
+
+
+def tap_ring(cell, inner, well):
+    """One ring of taps around inner: p+ in the substrate, or n+ in an n-well that fills the ring."""
+    for side in band_boxes(inner, RING_WIDTH):
+        box(cell, "Activ", side.left, side.bottom, side.right, side.top)
+        box(cell, "Metal1", side.left, side.bottom, side.right, side.top)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    if well:
+        grown = outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+        box(cell, "NWell", grown.left, grown.bottom, grown.right, grown.top)
+    else:
+        for side in band_boxes(inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE), RING_WIDTH + 2 * PSD_ENCLOSURE):
+            box(cell, "pSD", side.left, side.bottom, side.right, side.top)
+    _contacts(cell, inner, RING_WIDTH)
+    return outer
+
+
+def draw(cell, kind, inner):
+    """Draws the rings around inner (nm box); returns the Metal1 bands, inner ring first, and the outline."""
+    if kind == "substrate":
+        outer = tap_ring(cell, inner, well=False)
+        return [band_boxes(inner, RING_WIDTH)], outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)
+    if kind == "nwell":
+        outer = tap_ring(cell, inner, well=True)
+        return [band_boxes(inner, RING_WIDTH)], outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+    if kind == "both":
+        well_outer = tap_ring(cell, inner, well=True)
+        second = well_outer.enlarged(WELL_ENCLOSURE + WELL_TO_TAP, WELL_ENCLOSURE + WELL_TO_TAP)
+        outer = tap_ring(cell, second, well=False)
+        return [band_boxes(inner, RING_WIDTH), band_boxes(second, RING_WIDTH)], outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)
+    raise ParameterError(f"kind = {kind!r} is not one of {', '.join(KINDS)}")
+
+
+def ports(kind):
+    return ["tie", "tie2"] if kind == "both" else ["tie"]
+
+
+PROBE_MARGIN = 400
+
+
+def check_probe(kind, probe):
+    """A probe is a device in the ring whose bulk the ring ties, so that LVS has a device to compare."""
+    if probe is None:
+        return None
+    if not isinstance(probe, dict) or set(probe) != {"device", "w", "l", "fingers"}:
+        raise ParameterError(f"probe = {probe!r} needs exactly device, w, l and fingers")
+    device = check_device(probe["device"])
+    wanted = "sg13_hv_nmos" if kind == "substrate" else "sg13_hv_pmos"
+    if probe["device"] != wanted:
+        raise ParameterError(f"probe device = {probe['device']} cannot sit in a {kind} ring, which ties {wanted}")
+    check_size(probe["device"], probe["w"], probe["l"])
+    check_count("probe fingers", probe["fingers"], 1, FINGERS_MAX)
+    return device
+
+
+def layout(name, kind, inner_width, inner_height, probe=None):
+    check(kind, inner_width, inner_height)
+    check_probe(kind, probe)
+    target = new_layout()
+    cell = target.create_cell(name)
+    inner = db.Box(0, 0, nm(inner_width), nm(inner_height))
+
+    # probe device
+    if probe:
+        fingers = probe["fingers"]
+        built = row(target, f"{name}_probe", probe["device"], probe["w"], probe["l"],
+                    ["g"] * fingers, alternate(fingers), ["g"], ["s", "d"])
+        size = built.cell.bbox()
+        if size.width() + 2 * PROBE_MARGIN > inner.width() or size.height() + 2 * PROBE_MARGIN > inner.height():
+            raise ParameterError(
+                f"probe needs {(size.width() + 2 * PROBE_MARGIN) / 1000:.3f} x "
+                f"{(size.height() + 2 * PROBE_MARGIN) / 1000:.3f} um inside the ring, "
+                f"more than inner_width x inner_height = {inner_width} x {inner_height} um")
+        dx = snap(inner.center().x - size.center().x)
+        dy = snap(inner.center().y - size.center().y)
+        cell.insert(db.CellInstArray(built.cell.cell_index(), db.Trans(dx, dy)))
+        for net in ("d", "g", "s"):
+            track = built.track_y(net)[0] + dy
+            pad = db.Box(built.left + dx, track - TRACK_WIDTH // 2, built.left + dx + TRACK_WIDTH, track + TRACK_WIDTH // 2)
+            box(cell, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
+            pin(cell, "Metal2", pad, net)
+
+    bands, _ = draw(cell, kind, inner)
+    for sides, port in zip(bands, ports(kind)):
+        pin(cell, "Metal1", sides[0], port)
+    return target
+
+
+def schematic(name, kind, inner_width, inner_height, probe=None):
+    check(kind, inner_width, inner_height)
+    check_probe(kind, probe)
+    circuit = Subckt(name, (["d", "g", "s"] if probe else []) + ports(kind))
+    if probe:
+        transistor_schematic(circuit, probe["device"], probe["w"], probe["l"], probe["fingers"],
+                             nets=("d", "g", "s", "tie"))
+    return circuit

@@ -1,0 +1,29 @@
+# verlay
+
+verlay is a Python library of layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd). Each primitive draws its layout with klayout.db on top of the kit's SG13_dev PCells and writes its own SPICE subcircuit, so that LVS compares two separate descriptions. The library is proved by one channel of an active-electrode neural recording array: a PMOS cascode pre-amplifier per row and, per column, a shared NMOS current source and a current conveyor.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source into build/ and signs them off with `signoff run` |
+| `make test` | runs the unit tests, then the same build and sign-off (this is what CI runs) |
+
+Both set up what they need first (a venv in .venv with the packages of pyproject.toml). `make build` builds the views alone, and `python -m verlay.build CELL` builds one sweep point of design/sweeps.toml into build/gds/CELL.gds and build/spice/CELL.spice.
+
+## Tools
+
+The project needs, on PATH, the sign-off command `signoff` and the tools it drives (KLayout, Magic, Netgen and ngspice), with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). Only a sign-off whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on signoff/pending, which is not a sign-off.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| verlay/ | kit access, the device layer (devices.py, route.py, spice.py) and primitives/ |
+| design/sweeps.toml | the primitive sweep points that CI builds and signs off |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configurations, the locked limits copied unchanged, and pending, the list of what is not built or not met |
+| tests/ | unit tests, tests/cases (our own inputs), tests/fixtures (files from elsewhere) and tests/faults (planted faults) |
+| doc/ | design notes |
+
+Built files go to build/, which is not committed.
