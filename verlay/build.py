@@ -22,6 +22,8 @@ def load_sweeps(path=SWEEPS):
     for primitive, entries in data.items():
         if primitive not in PRIMITIVES:
             raise ParameterError(f"{path}: unknown primitive {primitive!r}")
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise ParameterError(f"{path}: {primitive} must be an array of tables ([[{primitive}]])")
         for entry in entries:
             entry = dict(entry)
             name = entry.pop("name", None)

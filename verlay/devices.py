@@ -12,7 +12,8 @@ import klayout.db as db
 
 from . import kit
 from .checks import ParameterError, check_count, check_device, check_size
-from .route import box, cut_positions, nm, via
+from .spice import um
+from .route import box, cut_positions, nm, snap, via
 
 
 FINGERS_MAX = 64
@@ -125,7 +126,7 @@ def row(layout, name, device, w, l, gate_nets, diffusion_nets, gate_order, diffu
         pad_left = min(xs) - cont // 2 - 50
         pad_right = max(xs) + cont // 2 + 50
         box(cell, "Metal1", pad_left, head_bottom - 50, pad_right, head_top + 50)
-        centre = (gate.left + gate.right) // 2
+        centre = snap((gate.left + gate.right) // 2)
         track = result.gate_tracks[net]
         box(cell, "Metal1", centre - STUB_WIDTH // 2, head_bottom - 50, centre + STUB_WIDTH // 2, track + 145)
         via(cell, "Via1", centre, track)
@@ -137,7 +138,7 @@ def row(layout, name, device, w, l, gate_nets, diffusion_nets, gate_order, diffu
         result.diffusion_tracks[net] = first_diffusion_track - index * TRACK_PITCH
 
     for stripe, net in zip(stripes, diffusion_nets):
-        centre = (stripe.left + stripe.right) // 2
+        centre = snap((stripe.left + stripe.right) // 2)
         track = result.diffusion_tracks[net]
         box(cell, "Metal1", centre - STUB_WIDTH // 2, track - 145, centre + STUB_WIDTH // 2, stripe.top)
         via(cell, "Via1", centre, track)
@@ -157,33 +158,9 @@ def alternate(fingers):
     return ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
 
 
-def transistor(layout, name, device, w, l, fingers, ring_margin=400):
-    """One device with its gates strapped, its source and drain on tracks and its bulk tied by a ring.
-
-    Ports d, g and s are labelled on their Metal2 tracks and b on the ring.
-    """
-    from .primitives import guard_ring
-    from .route import pin
-
-    limits = check_device(device)
-    check_count("fingers", fingers, 1, FINGERS_MAX)
-    built = row(layout, f"{name}_row", device, w, l, ["g"] * fingers, alternate(fingers), ["g"], ["s", "d"])
-    top = layout.create_cell(name)
-    top.insert(db.CellInstArray(built.cell.cell_index(), db.Trans()))
-    kind = "nwell" if limits["well"] else "substrate"
-    bands, _ = guard_ring.draw(top, kind, top.bbox().enlarged(ring_margin, ring_margin))
-    for net in ("d", "g", "s"):
-        track = built.track_y(net)[0]
-        pad = db.Box(built.left, track - TRACK_WIDTH // 2, built.left + TRACK_WIDTH, track + TRACK_WIDTH // 2)
-        box(top, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
-        pin(top, "Metal2", pad, net)
-    pin(top, "Metal1", bands[0][0], "b")
-    return top
-
-
-def transistor_schematic(subckt, device, w, l, fingers, nets=("d", "g", "s", "b"), prefix="M"):
-    """The devices of transistor(), one instance a finger."""
+def finger_devices(subckt, device, w, l, fingers, nets=("d", "g", "s", "b"), prefix="M"):
+    """One device instance a finger, all on the same nets."""
     check_size(device, w, l)
     check_count("fingers", fingers, 1, FINGERS_MAX)
     for index in range(fingers):
-        subckt.device(f"{prefix}{index}", device, list(nets), w=nm(w) * 1e-9, l=nm(l) * 1e-9, ng=1)
+        subckt.device(f"{prefix}{index}", device, list(nets), w=um(nm(w)), l=um(nm(l)), ng=1)

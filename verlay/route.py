@@ -85,12 +85,3 @@ def pin(cell, name, shape, text):
     cell.shapes(layout.layer(number, kit.PIN_DATATYPE)).insert(shape)
     centre = shape.center()
     cell.shapes(layout.layer(number, kit.LABEL_DATATYPE)).insert(db.Text(text, db.Trans(centre.x, centre.y)))
-
-
-def bbox_on(cell, names):
-    """Bounding box of the given layers in a cell and its children."""
-    result = db.Box()
-    layout = cell.layout()
-    for name in names:
-        result += cell.bbox(layer(layout, name))
-    return result

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import kit
 from ..checks import ParameterError, check_count, check_device, check_grid, check_size
-from ..devices import FINGERS_MAX, TRACK_WIDTH, alternate, row, transistor_schematic
+from ..devices import FINGERS_MAX, TRACK_WIDTH, alternate, finger_devices, row
 from ..route import box, cut_positions, new_layout, nm, pin, snap
 from ..spice import Subckt
 
@@ -148,6 +148,6 @@ def schematic(name, kind, inner_width, inner_height, probe=None):
     check_probe(kind, probe)
     circuit = Subckt(name, (["d", "g", "s"] if probe else []) + ports(kind))
     if probe:
-        transistor_schematic(circuit, probe["device"], probe["w"], probe["l"], probe["fingers"],
+        finger_devices(circuit, probe["device"], probe["w"], probe["l"], probe["fingers"],
                              nets=("d", "g", "s", "tie"))
     return circuit
