@@ -1,7 +1,14 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from verlay import kit
 from verlay.kit import KitError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_kit_root_without_pdk_root_fails(monkeypatch):
@@ -31,3 +38,16 @@ def test_library_has_thick_oxide_pcells():
     names = kit.library().layout().pcell_names()
     for limits in kit.DEVICES.values():
         assert limits["pcell"] in names
+
+
+
+def test_library_leaves_other_processes_preprocessed_modules_alone(tmp_path):
+    # The kit writes and removes fixed names such as bondpad_code_pre.py in the
+    # temp folder. Another build's file of that name must survive our load.
+    decoy = tmp_path / "bondpad_code_pre.py"
+    decoy.write_text("another build's file\n")
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    code = "import verlay.kit as kit; kit.library()"
+    subprocess.run([sys.executable, "-c", code], env=environment, check=True, cwd=ROOT)
+    assert decoy.read_text() == "another build's file\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bondpad_code_pre.py"]

@@ -1,7 +1,9 @@
 """IHP SG13G2 kit access: paths, layers and the design rules we draw to."""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
@@ -88,7 +90,18 @@ def library(kit=KIT_NAME):
             sys.path.insert(0, str(path))
 
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit preprocesses its PCell modules into files of fixed names in the
+    # temp folder, so parallel builds remove each other's files. Each process
+    # gets a temp folder of its own while the library loads.
+    private = tempfile.mkdtemp(prefix="verlay-kit-")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
