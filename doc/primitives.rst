@@ -40,6 +40,10 @@ anything is drawn:
 
 A width or length off the 5 nm grid, below the kit's minimum or above our
 maximum raises ``ParameterError`` with the parameter's name and range.
+Because the only taps are in the ring, a cell is also refused when the middle
+of its ring lies more than 20 um from the taps (the latch-up rules LU.a and
+LU.b). A p-channel pair of two 100 um by 20 um fingers a side is such a
+case, while two rows of eight 40 um by 2 um fingers a side still fit.
 
 diff_pair
 ---------

@@ -151,3 +151,26 @@ def test_build_with_bad_parameter_writes_nothing(tmp_path, change):
     with pytest.raises(ParameterError):
         build("dp", "diff_pair", {**GOOD_PAIR, **change}, tmp_path)
     assert list(tmp_path.rglob("*")) == []
+
+
+# latch-up reach of the bulk ring
+
+PROBE = {"device": "sg13_hv_nmos", "w": 1.0, "l": 1.0, "fingers": 1}
+
+
+def test_probe_ring_at_latch_up_reach_passes():
+    guard_ring.layout("ring", "substrate", 40.0, 40.0, PROBE)
+
+
+def test_probe_ring_just_past_latch_up_reach_fails():
+    fails(lambda: guard_ring.layout("ring", "substrate", 40.005, 40.005, PROBE), r"20\.003 um", r"LU\.a and LU\.b")
+
+
+def test_ring_without_device_is_not_held_to_latch_up_reach():
+    guard_ring.layout("ring", "substrate", 100.0, 100.0)
+
+
+def test_pair_too_large_for_one_ring_fails_before_writing(tmp_path):
+    params = {"device": "sg13_hv_pmos", "w": 100.0, "l": 20.0, "fingers": 2, "dummies": 1}
+    fails(lambda: build("big", "diff_pair", params, tmp_path), r"LU\.a and LU\.b")
+    assert not list(tmp_path.rglob("*.gds"))

@@ -89,6 +89,7 @@ def layout(name, device, w, l, fingers, dummies):
     # bulk ring
     content = top.bbox()
     inner = content.enlarged(RING_MARGIN, RING_MARGIN)
+    guard_ring.check_latch_up(inner)
     kind = "nwell" if kit.DEVICES[device]["well"] else "substrate"
     bands, _ = guard_ring.draw(top, kind, inner)
     ring_left = inner.left - guard_ring.RING_WIDTH // 2

@@ -88,6 +88,16 @@ def draw(cell, kind, inner):
     raise ParameterError(f"kind = {kind!r} is not one of {', '.join(KINDS)}")
 
 
+def check_latch_up(inner):
+    """Every point of a device centred in the ring must lie within LU.a and LU.b of the ring's taps."""
+    reach = min(inner.width(), inner.height()) / 2 / 1000
+    limit = min(kit.RULES["LU.a"], kit.RULES["LU.b"])
+    if reach > limit:
+        raise ParameterError(
+            f"the middle of the ring is {reach:.3f} um from its taps, more than the {limit} um that "
+            f"latch-up rules LU.a and LU.b allow; use fewer or narrower fingers, or a smaller ring")
+
+
 def ports(kind):
     return ["tie", "tie2"] if kind == "both" else ["tie"]
 
@@ -137,6 +147,8 @@ def layout(name, kind, inner_width, inner_height, probe=None):
             box(cell, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
             pin(cell, "Metal2", pad, net)
 
+    if probe:
+        check_latch_up(inner)
     bands, _ = draw(cell, kind, inner)
     for sides, port in zip(bands, ports(kind)):
         pin(cell, "Metal1", sides[0], port)
