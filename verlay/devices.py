@@ -12,8 +12,8 @@ import klayout.db as db
 
 from . import kit
 from .checks import ParameterError, check_count, check_device, check_size
-from .spice import um
 from .route import box, cut_positions, nm, snap, via
+from .spice import um
 
 
 FINGERS_MAX = 64

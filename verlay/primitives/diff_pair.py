@@ -91,7 +91,7 @@ def layout(name, device, w, l, fingers, dummies):
     inner = content.enlarged(RING_MARGIN, RING_MARGIN)
     guard_ring.check_latch_up(inner)
     kind = "nwell" if kit.DEVICES[device]["well"] else "substrate"
-    bands, _ = guard_ring.draw(top, kind, inner)
+    bands = guard_ring.draw(top, kind, inner)
     ring_left = inner.left - guard_ring.RING_WIDTH // 2
     ring_right = inner.right + guard_ring.RING_WIDTH // 2
     for built, offset in rows:

@@ -61,31 +61,27 @@ def tap_ring(cell, inner, well):
     for side in band_boxes(inner, RING_WIDTH):
         box(cell, "Activ", side.left, side.bottom, side.right, side.top)
         box(cell, "Metal1", side.left, side.bottom, side.right, side.top)
-    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     if well:
-        grown = outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+        grown = inner.enlarged(RING_WIDTH + WELL_ENCLOSURE, RING_WIDTH + WELL_ENCLOSURE)
         box(cell, "NWell", grown.left, grown.bottom, grown.right, grown.top)
     else:
         for side in band_boxes(inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE), RING_WIDTH + 2 * PSD_ENCLOSURE):
             box(cell, "pSD", side.left, side.bottom, side.right, side.top)
     _contacts(cell, inner, RING_WIDTH)
-    return outer
 
 
 def draw(cell, kind, inner):
-    """Draws the rings around inner (nm box); returns the Metal1 bands, inner ring first, and the outline."""
-    if kind == "substrate":
-        outer = tap_ring(cell, inner, well=False)
-        return [band_boxes(inner, RING_WIDTH)], outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)
-    if kind == "nwell":
-        outer = tap_ring(cell, inner, well=True)
-        return [band_boxes(inner, RING_WIDTH)], outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+    """Draws the rings around inner (nm box) and returns their Metal1 bands, inner ring first."""
+    if kind not in KINDS:
+        raise ParameterError(f"kind = {kind!r} is not one of {', '.join(KINDS)}")
+    tap_ring(cell, inner, well=kind != "substrate")
+    bands = [band_boxes(inner, RING_WIDTH)]
     if kind == "both":
-        well_outer = tap_ring(cell, inner, well=True)
-        second = well_outer.enlarged(WELL_ENCLOSURE + WELL_TO_TAP, WELL_ENCLOSURE + WELL_TO_TAP)
-        outer = tap_ring(cell, second, well=False)
-        return [band_boxes(inner, RING_WIDTH), band_boxes(second, RING_WIDTH)], outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)
-    raise ParameterError(f"kind = {kind!r} is not one of {', '.join(KINDS)}")
+        grown = WELL_ENCLOSURE + WELL_TO_TAP + RING_WIDTH
+        second = inner.enlarged(grown, grown)
+        tap_ring(cell, second, well=False)
+        bands.append(band_boxes(second, RING_WIDTH))
+    return bands
 
 
 def check_latch_up(inner):
@@ -149,7 +145,7 @@ def layout(name, kind, inner_width, inner_height, probe=None):
 
     if probe:
         check_latch_up(inner)
-    bands, _ = draw(cell, kind, inner)
+    bands = draw(cell, kind, inner)
     for sides, port in zip(bands, ports(kind)):
         pin(cell, "Metal1", sides[0], port)
     return target
