@@ -8,7 +8,7 @@ from verlay.primitives import diff_pair
 from conftest import CASES, POINTS
 
 
-def test_small_pair_netlist_matches_hand_written():
+def test_small_pair_netlist_matches_expected_file():
     circuit = diff_pair.schematic("dp", "sg13_hv_nmos", 1.0, 1.0, 2, 1)
     assert spice.netlist([circuit]) == (CASES / "dp_nmos_w1_l1_f2_d1.spice").read_text()
 

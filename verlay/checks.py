@@ -12,7 +12,7 @@ L_MAX = 20.0
 
 
 def check_grid(name, value):
-    scaled = value * 1000 / 5
+    scaled = value * 1000 / kit.GRID
     if abs(scaled - round(scaled)) > 1e-6:
         raise ParameterError(f"{name} = {value} um is off the 5 nm grid")
 

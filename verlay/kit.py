@@ -50,7 +50,7 @@ RULES = {
     "LU.a": 20.0, "LU.b": 20.0,
 }
 
-GRID = 0.005
+GRID = 5  # nm
 
 # Thick-oxide device limits from the PCells (Wmin, Lmin)
 DEVICES = {
@@ -110,6 +110,3 @@ def library(kit=KIT_NAME):
     _library = lib
     return lib
 
-
-def model_path(kit=KIT_NAME):
-    return kit_root(kit) / "libs.tech" / "ngspice" / "models"

@@ -11,13 +11,9 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
-def snap(value, grid=5):
+def snap(value, grid=kit.GRID):
     """Round an nm coordinate to the manufacturing grid."""
     return int(round(value / grid)) * grid
-
-
-def snap_up(value, grid=5):
-    return -((-value) // grid) * grid
 
 
 def new_layout():
@@ -85,3 +81,10 @@ def pin(cell, name, shape, text):
     cell.shapes(layout.layer(number, kit.PIN_DATATYPE)).insert(shape)
     centre = shape.center()
     cell.shapes(layout.layer(number, kit.LABEL_DATATYPE)).insert(db.Text(text, db.Trans(centre.x, centre.y)))
+
+
+def track_pin(cell, left, y, net, width=300):
+    """A port at the left end of a Metal2 track centred at y."""
+    pad = db.Box(left, y - width // 2, left + width, y + width // 2)
+    box(cell, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
+    pin(cell, "Metal2", pad, net)

@@ -12,7 +12,7 @@ import klayout.db as db
 from .. import kit
 from ..checks import check_count, check_device, check_size
 from ..devices import row
-from ..route import box, new_layout, nm, pin, via
+from ..route import box, new_layout, nm, pin, track_pin, via
 from ..spice import Subckt, um
 from . import guard_ring
 
@@ -103,10 +103,7 @@ def layout(name, device, w, l, fingers, dummies):
     # ports
     first, offset = rows[0]
     for net in signal_nets:
-        track = first.track_y(net)[0] + offset
-        pad = db.Box(left, track - 150, left + 300, track + 150)
-        box(top, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
-        pin(top, "Metal2", pad, net)
+        track_pin(top, left, first.track_y(net)[0] + offset, net)
     pin(top, "Metal1", bands[0][0], "b")
     return target
 

@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import kit
 from ..checks import ParameterError, check_count, check_device, check_grid, check_size
 from ..devices import FINGERS_MAX, TRACK_WIDTH, alternate, finger_devices, row
-from ..route import box, cut_positions, new_layout, nm, pin, snap
+from ..route import box, cut_positions, new_layout, nm, pin, snap, track_pin
 from ..spice import Subckt
 
 KINDS = ("substrate", "nwell", "both")
@@ -125,6 +125,7 @@ def layout(name, kind, inner_width, inner_height, probe=None):
 
     # probe device
     if probe:
+        check_latch_up(inner)
         fingers = probe["fingers"]
         built = row(target, f"{name}_probe", probe["device"], probe["w"], probe["l"],
                     ["g"] * fingers, alternate(fingers), ["g"], ["s", "d"])
@@ -138,13 +139,8 @@ def layout(name, kind, inner_width, inner_height, probe=None):
         dy = snap(inner.center().y - size.center().y)
         cell.insert(db.CellInstArray(built.cell.cell_index(), db.Trans(dx, dy)))
         for net in ("d", "g", "s"):
-            track = built.track_y(net)[0] + dy
-            pad = db.Box(built.left + dx, track - TRACK_WIDTH // 2, built.left + dx + TRACK_WIDTH, track + TRACK_WIDTH // 2)
-            box(cell, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
-            pin(cell, "Metal2", pad, net)
+            track_pin(cell, built.left + dx, built.track_y(net)[0] + dy, net, TRACK_WIDTH)
 
-    if probe:
-        check_latch_up(inner)
     bands = draw(cell, kind, inner)
     for sides, port in zip(bands, ports(kind)):
         pin(cell, "Metal1", sides[0], port)
@@ -157,5 +153,5 @@ def schematic(name, kind, inner_width, inner_height, probe=None):
     circuit = Subckt(name, (["d", "g", "s"] if probe else []) + ports(kind))
     if probe:
         finger_devices(circuit, probe["device"], probe["w"], probe["l"], probe["fingers"],
-                             nets=("d", "g", "s", "tie"))
+                       nets=("d", "g", "s", "tie"))
     return circuit
