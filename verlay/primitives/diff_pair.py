@@ -7,23 +7,15 @@ B exchanged, which crosses the pair. Dummy gates and their outer diffusions
 sit on the bulk.
 """
 
-import klayout.db as db
-
-from .. import kit
+from .. import arrange
 from ..checks import check_count, check_device, check_size
 from ..devices import row
-from ..route import box, new_layout, nm, pin, track_pin, via
+from ..route import new_layout, nm, pin, track_pin
 from ..spice import Subckt, um
-from . import guard_ring
 
 PORTS = ["d1", "d2", "g1", "g2", "s", "b"]
 FINGERS_MAX = 32
 DUMMIES_MAX = 8
-
-ROW_SPACE = 300
-STRAP_PITCH = 600
-STRAP_WIDTH = 300
-RING_MARGIN = 400
 
 
 def check(device, w, l, fingers, dummies):
@@ -62,48 +54,20 @@ def layout(name, device, w, l, fingers, dummies):
 
     # rows
     rows = []
-    y = 0
     for index, pattern in enumerate(row_patterns(fingers)):
         gates, diffusions = row_nets(pattern, dummies)
         built = row(target, f"{name}_row{index}", device, w, l, gates, diffusions, gate_order, diffusion_order)
-        offset = y - built.bottom
-        top.insert(db.CellInstArray(built.cell.cell_index(), db.Trans(0, offset)))
-        rows.append((built, offset))
-        y = offset + built.top + ROW_SPACE
-    left = rows[0][0].left
-    right = rows[0][0].right
-
-    # straps joining the rows
+        rows.append(built)
+    placed = arrange.stack(top, rows)
     signal_nets = ["g1", "g2", "s", "d1", "d2"]
-    strap_x = {}
-    if len(rows) > 1:
-        for index, net in enumerate(signal_nets):
-            x = left - 500 - index * STRAP_PITCH
-            strap_x[net] = x
-            ys = [track + offset for built, offset in rows for track in built.track_y(net)]
-            for track in ys:
-                box(top, "Metal2", x - STRAP_WIDTH // 2, track - 150, left, track + 150)
-                via(top, "Via2", x, track, below=(55, 50), above=(55, 50))
-            box(top, "Metal3", x - STRAP_WIDTH // 2, min(ys) - 150, x + STRAP_WIDTH // 2, max(ys) + 150)
-
-    # bulk ring
-    content = top.bbox()
-    inner = content.enlarged(RING_MARGIN, RING_MARGIN)
-    guard_ring.check_latch_up(inner)
-    kind = "nwell" if kit.DEVICES[device]["well"] else "substrate"
-    bands = guard_ring.draw(top, kind, inner)
-    ring_left = inner.left - guard_ring.RING_WIDTH // 2
-    ring_right = inner.right + guard_ring.RING_WIDTH // 2
-    for built, offset in rows:
-        for track in built.track_y("b"):
-            box(top, "Metal2", ring_left - 150, track + offset - 150, ring_right + 150, track + offset + 150)
-            via(top, "Via1", ring_left, track + offset, below=(50, 10), above=(50, 55))
-            via(top, "Via1", ring_right, track + offset, below=(50, 10), above=(50, 55))
+    if len(placed) > 1:
+        arrange.join(top, placed, signal_nets)
+    bands = arrange.bulk_ring(top, device, placed)
 
     # ports
-    first, offset = rows[0]
+    first, offset = placed[0]
     for net in signal_nets:
-        track_pin(top, left, first.track_y(net)[0] + offset, net)
+        track_pin(top, first.left, first.track_y(net)[0] + offset, net)
     pin(top, "Metal1", bands[0][0], "b")
     return target
 

@@ -1,0 +1,1 @@
+"""Figures computed from what a testbench writes, printed as "name = value" for signoff."""
