@@ -1,5 +1,6 @@
 # make        builds every layout and netlist and signs them off
 # make test   runs the unit tests, then the same build and sign-off
+# make images renders the datasheet pictures of doc/primitives.rst
 
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -11,8 +12,9 @@ CELLS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' design/sweeps.toml)
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(shell find verlay -name '*.py') design/sweeps.toml
+IMAGES := diff_pair_p_w4_l2_f4_d2 guard_ring_both_30x30
 
-.PHONY: all build signoff test unit clean
+.PHONY: all build signoff test unit images clean
 
 all: signoff
 
@@ -36,6 +38,11 @@ unit: | $(VENV)/ready
 # unit tests first, so that a broken generator stops before the slow sign-off
 test: unit
 	$(MAKE) --no-print-directory signoff
+
+images: $(IMAGES:%=doc/images/%.png)
+
+doc/images/%.png: build/gds/%.gds | $(VENV)/ready
+	$(PY) -m verlay.render $< $@
 
 clean:
 	rm -rf build

@@ -4,24 +4,48 @@ Design review
 The channel plan was reviewed once before any design work began. The
 reviewers had only the requirements and the plan, and they worked concrete
 cases through it by reading and hand calculation. A second review, also by
-reading, added three cases. Nothing in either review was simulated, and no
-simulation has been run for this document. The findings and the fixes they
-led to are below, R1 to R10 from the first review and S1 to S3 from the
-second. The plan is cited as the channel architecture. The reference design
-is "A 16×16 Multi-electrode Array with Integrated CMOS Amplifiers for Neural
-Signal Recording", whose Section III describes the pre-amplifier, the
-conveyor and the row scanning.
+reading, added three cases (S1 to S3). After the first step landed, the plan
+was revised for those cases, with figures from a short probe of the kit's
+models (the follower's gain and range, M1's mismatch and capacitances,
+rppd's sheet resistance and its corner spread). One more fault (P1) came up
+while revising. Because the revision changes the architecture, it had a
+review of its own, by one reviewer who read only the requirements and the
+revised plan (R11 to R15). Nothing in any of the reviews was simulated. The
+findings and the fixes they led to are below. The plan is cited as the
+channel architecture. The reference design is "A 16×16 Multi-electrode
+Array with Integrated CMOS Amplifiers for Neural Signal Recording", whose
+Section III describes the pre-amplifier, the conveyor and the row scanning.
+
+The revision, in short:
+
+* The output stage is a PMOS source follower in an n-well of its own, tied
+  to its source (gain 0.999, output about 0.65 to 3.1 V at tt), in place of
+  an NMOS follower with its bulk at vss (gain 0.83, top near 2.2 V).
+* M1's reference point is W/L = 1000/2 at 10 uA, drawn as 100 fingers of
+  10/2 (gm1 = 220 uS, Cgg = 3.8 pF, a_in = 0.69), which replaces the 500/2
+  device of R5. The transimpedance reference sits near 1.3 V, and the
+  declared output range is about 0.95 to 3.1 V.
+* M0's n-well is tied to v1, and vreb comes from a diode-connected replica
+  of M0 that carries about 100 pA from ibias, so the high-pass corner is
+  set by a current ratio (aim 0.1 to 0.3 Hz at every corner and at 70 C).
+* The row drivers guarantee at most 2 ns of skew between hand-over edges.
+  The 20 ns cases stay in the settle testbench as a printed stress figure.
+* The column servo's trim adds or removes at least 5 % of M3's current, and
+  its reference is made from vdd so that out's centre stays midway in the
+  range.
 
 Where the work stands
 ---------------------
 
-Only the first step of the order of work is under way, which is the device
-layer with the diff_pair and guard_ring primitives. The channel's cells
-(preamp, bias, conveyor and channel) do not exist yet, and neither do its
-testbenches (ac, noise, thd, loop, settle, reset and recon), the sizing
-study, the crossings study or the Monte Carlo target. So no row of the table
-below has been run. The last column names the test or run that will cover
-each finding and the step that builds it:
+The first two steps of the order of work are done: the device layer with
+diff_pair and guard_ring, then cascode_mirror, mim_array and
+pseudo_resistor with their characterisation testbenches. The channel's
+cells (preamp, bias, conveyor and channel) do not exist yet, and neither do
+its testbenches (ac, noise, thd, loop, settle, spread, reset and recon), the
+sizing study, the crossings study or the Monte Carlo target. So no channel
+row of the table below has been run. Where a primitive's testbench already
+holds part of a fix, the last column says so. Otherwise it names the test or
+run that will cover the finding and the step that builds it:
 
 #. device layer, diff_pair and guard_ring
 #. cascode_mirror, mim_array and pseudo_resistor with their testbenches
@@ -87,9 +111,12 @@ Findings
        its reference, where the reference design trimmed it with an
        adjustable off-chip source (Section III). The per-row spread from M1
        (about 0.19 V, 1 sigma) remains, and the output range is declared
-       for it (see S1).
-     - ac.vout_dc row over 40 mismatch samples, and ac, thd and settle at
-       all three corners. Not built yet, step 3.
+       for it (see S1). The revision widens the trim to ±5 % (R13) and
+       takes the reference from vdd (R14).
+     - spread.vout_sigma_v over 40 mismatch samples (R12), and ac, thd and
+       settle at all three corners. Not built yet, step 3. The mirrors'
+       share of the trim is held by the cascode_mirror rows (step 2, see
+       R13).
    * - R4. The output has no room at the bottom
      - out sits one follower VGS (about 0.8 V with body effect) below the
        transimpedance node. With the node at 1.6 V, out rests at 0.78 V at
@@ -99,8 +126,10 @@ Findings
      - The node's reference moves to about 2.0 V and out to about 1.2 V.
        The declared range is 0.35 to 2.2 V, and the node swings ±0.6 V
        because a_sf is about 0.8. S1 shows that the top of this range
-       cannot be reached.
-     - thd at the slow corner, and the ac.vout_dc row over mismatch. Not
+       cannot be reached. Superseded by the revision: with the PMOS
+       follower the reference is near 1.3 V and out near 2.0 V, and the
+       range is about 0.95 to 3.1 V.
+     - thd at the slow corner, and spread.vout_sigma_v over mismatch. Not
        built yet, step 3.
    * - R5. The gain budget used the gm of a different M1
      - The gain line took gm1 = 180 uS from a 1000/2 device, while the
@@ -110,7 +139,10 @@ Findings
      - high
      - One reference M1 serves every budget: W/L = 500/2 at 10 uA, with
        gm1 = 198 uS, Cgg = 2.1 pF, a_in = 0.81, a_sf about 0.8 and k·Rt
-       about 7.8 MOhm at tt. M1 alone gives 1.8 uVrms.
+       about 7.8 MOhm at tt. M1 alone gives 1.8 uVrms. Superseded by the
+       revision, which keeps one reference M1 for every budget but makes it
+       1000/2 as 100 fingers (gm1 = 220 uS, Cgg = 3.8 pF, a_in = 0.69,
+       a_sf = 1.0, k·Rt about 6.6 MOhm).
      - ac at three corners, and the gain worked out in the design notes
        compared with the schematic's ac result. Not built yet, step 3.
    * - R6. The settle inputs never reached the gate
@@ -149,7 +181,8 @@ Findings
      - In readout vre sits at a bias near M0's terminals (pin vreb, taken
        from v1), so M0 conducts in deep weak inversion and sets the corner.
        M0 is drawn small, so that a reset release puts less than 1 fC on
-       the gate.
+       the gate. The revision makes vreb with a current-biased replica of
+       M0 (see S2).
      - reset testbench (pedestal_v, recovery_ms), and the ac testbench
        with gmin well below M0's conductance. Not built yet, step 3.
    * - R9. The planted fault input_area_quarter passes the noise row
@@ -185,13 +218,16 @@ Findings
        the 0.19 V row spread, and about 41 % of rows clip. Re-centring in
        0.35 to 1.76 V leaves ±0.2 V (1.1 sigma) and 28 % still clip.
      - high
-     - The range budget at the transimpedance node must fit 1 Vpp plus at
-       least 3 sigma of row offset, or each row gets an offset correction.
-       The conveyor and preamp are built to that rule, and the case stays
-       open on the pending list until they meet it.
-     - thd on the mismatch samples at the slow corner, and the ac.vout_dc
-       row against a declared range worked out from the mirror's
-       compliance. Not built yet, step 3, with more samples from the Monte
+     - A PMOS follower in its own n-well tied to its source (gain 0.999,
+       output 0.65 to 3.1 V at tt, probed), the transimpedance reference
+       near 1.3 V, and M1 at 1000/2 as 100 fingers (0.10 mV threshold
+       sigma, probed). The declared range is about 0.95 to 3.1 V (2.15 V)
+       against 1.9 V needed for 1 V plus ±3 sigma at 60 dB. A per-row
+       offset correction is the next step if sizing cannot meet the range
+       row.
+     - the project's row spread.vout_sigma_v, at most (range - A × 1 mV)
+       / 6, over 40 samples of 16 scanned rows, and thd at every corner and
+       crossing. Not built yet, step 3, with more samples from the Monte
        Carlo target (step 7).
    * - S2. The crossings run only ac, which misses clipping at 3.0 V and
        M0's noise at 70 C
@@ -204,13 +240,19 @@ Findings
        hot gives 10.5 uVrms, over the noise limit. The study would report
        only the stretch highpass row.
      - high
-     - thd and noise join ac at every crossing. M0's noise enters the
-       noise budget, and its corner is limited when hot (below about 2.3 Hz
-       at 70 C with 4 uVrms from the rest). The node's reference is set so
-       that the signal fits at 3.0 V. The case stays open on the pending
-       list until the study runs.
-     - crossings study with ac, thd and noise. Not built yet, step 7. The
-       noise testbench and the budget line for M0 come in step 3.
+     - make crossings runs ac, noise and thd. vreb comes from a replica of
+       M0 carrying a current derived from ibias, so the corner is set by a
+       current ratio (aim 0.1 to 0.3 Hz, which gives 2.0 to 3.4 uVrms of M0
+       noise at the input), and M0's share enters the noise budget. The
+       transimpedance reference sits low enough (1.3 V) for the signal to
+       fit at 3.0 V.
+     - make crossings with ac, noise and thd (step 7), the project's row on
+       ac.f_hp_hz at 70 C (at most 0.5 Hz) and the noise row at every
+       corner (step 3). The pseudo_resistor testbench (step 2) sets M0's
+       gate with such a replica and holds the corner below 1 Hz on 12 pF
+       at the three corners. A probe of the same replica at 70 C shows it
+       leaving saturation (see the notes below), which the bias cell has to
+       avoid.
    * - S3. Settling is judged only against a full-range step
      - Rows at 0.45 and 0.40 V hand over with the new row 20 ns late. M3
        draws 10 uA x 20 ns = 0.2 pC from col, which Mx replaces, and the
@@ -220,12 +262,91 @@ Findings
        of this 50 mV step and 18.5 uV at in, nearly the whole 20 uVpp test
        signal. The settle testbench never makes this hand-over.
      - high
-     - The settle testbench adds hand-overs between rows with nearly equal
-       outputs, at both ends of the range and with both skews, and judges
-       each against 1 % of its own small step. The case stays open on the
-       pending list until then.
-     - settle testbench with the small-step hand-overs. Not built yet,
-       step 3.
+     - The row drivers guarantee at most 2 ns of skew (20 fC, 0.2 pC on the
+       node, about 0.4 V that decays with about 0.3 us). The settle
+       testbench adds 50 mV hand-overs near both ends of the range, in both
+       orders and with ±2 ns, each judged against its own step. The 20 ns
+       cases are printed as stress_error_pct.
+     - settle testbench, whose error_pct holds the small-step cases (step
+       3), and the level shifter's skew testbench (next release).
+   * - P1. Leakage onto the floating gate is multiplied by the
+       pseudo-resistor
+     - Found while revising. With M0's n-well at vdd, its gate-side
+       diffusion is reverse biased by about 0.6 V. 1 fA of junction leakage
+       through M0's 10^11 Ohm moves the gate by 0.1 mV and out by about
+       0.15 V, and junction leakage grows by roughly two decades from 27 to
+       70 C.
+     - high
+     - M0's n-well is tied to v1, so its diffusions sit within millivolts of
+       their well and carry no leakage onto the gate.
+     - ac.vout_dc at the hot crossings and the reset testbench's recovery
+       (steps 3 and 7). The pseudo_resistor cell keeps its well as a port of
+       its own (w), and its testbench holds the well at the terminals'
+       level (step 2).
+   * - R11. The column's vdd drop gives rows fixed offsets near 1 V
+     - Every M1 takes 10 uA from its local vdd while its gate sits at v1,
+       which is set against vdd at the bias cell. With a 20 um Metal4 strap
+       (1 Ohm a tile) fed from one end, the rows at the column's ends sit
+       0.16 and 1.36 mV off in VSG, 0.78 and 0.43 mV from the column mean,
+       which is 1.1 and 0.6 V at out. The idle tiles of the single-channel
+       testbenches have a supply of their own, so no testbench could show
+       it.
+     - high
+     - The M1 sources are fed from a TopMetal2 strap at least 40 um wide in
+       every tile, the column is fed at its middle, and the replica's source
+       is taken from that point. The residual (about 30 uV at the gate,
+       45 mV at out) enters the range budget.
+     - the 16-cell column testbench on the extracted strap (next release).
+       The preamp tile's layout draws the strap (step 5).
+   * - R12. The output-spread row could not see the spread
+     - With one row selected, the servo nulls that row's offset at the
+       operating point (3 sigma of M1 is 66 nA, well inside the trim). Each
+       mismatch sample's vout_dc then differs only by the follower and the
+       servo, a few mV, so the row passes for any M1, including the
+       quarter-area fault.
+     - high
+     - Each mismatch sample scans 16 mismatched pre-amplifiers once in a
+       short transient, and the row takes the sigma of their settled
+       outputs about the sample's mean (spread.vout_sigma_v).
+     - the spread testbench over 40 samples, with its limit from the range
+       budget. Not built yet, step 3.
+   * - R13. The trim range left out the replica's own mismatch
+     - A 100/2 M1 replica at 1:10 has a threshold sigma of 0.32 mV, which
+       moves all 16 M1 together by 0.7 % (1 sigma). With the systematic
+       0.5 %, 2.1 % at 3 sigma, and an M0 replica drawing 10 nA from v1
+       (1 %), the column-common error reaches 3.6 %, beyond a 3 % trim, and
+       a trim that can only add current covers half of that.
+     - medium
+     - The trim adds or removes at least 5 % of M3's current, and the M0
+       replica draws about 100 pA.
+     - ac at tt, slow and fast with the servo settled, and the ac testbench
+       over 40 mismatch samples with each sample's servo inside its range
+       (step 3). The cascode_mirror rows (step 2) hold a mirror's
+       systematic ratio error to 0.5 % and its mismatch to 0.8 % (1 sigma),
+       the share of the trim that M3's mirror may take.
+   * - R14. A fixed reference leaves the top of the range short at 3.0 V
+     - The servo holds out's centre at 2.0 V at any supply, while only the
+       top limit follows vdd. At 3.0 V the room above the signal is 0.3 V,
+       which is 2 sigma, so 2.3 % of rows clip.
+     - medium
+     - The reference is made from vdd so that out's centre stays midway
+       between the range's limits (2.8 sigma each side at 3.0 V), and the
+       two sides are budgeted apart.
+     - thd at the crossings at 3.0 V with a row offset of +3 and -3 sigma
+       applied. Not built yet, step 7.
+   * - R15. The phase margin was judged only at Mx's quiescent current
+     - Mx carries 0.5 uA plus (node - reference) / (k × Rt), so 0.34 to
+       0.67 uA over the range, and its gm follows. With Rc placing the zero
+       on the second pole at 0.5 uA, the margin is 63 degrees there and 48
+       degrees at 0.34 uA (out at 0.95 V). The reference design's Rc of
+       2.86 kOhm is below 1/gm of Mx (67 kOhm), so its zero would stay in
+       the right half-plane.
+     - medium
+     - The loop testbench also runs with a current at col that puts the
+       node at each end of its range, and pm_deg is the worst of the three.
+       Rc and Cc are sized at the lowest Mx current.
+     - the loop testbench's three operating points at tt, slow and fast.
+       Not built yet, step 3.
 
 Notes on the second review
 --------------------------
@@ -295,3 +416,41 @@ S3, settling of small steps
    the follower sources current quickly but its sink slews slowly. An early
    edge near the top pulls the node down instead, and out falls only at the
    sink's rate while the node recovers.
+
+Notes on the revision and its review
+------------------------------------
+
+We recomputed the revision's figures and those of P1 and R11 to R15 from
+the values the cases state, with doc/runs/revision_checks.py. Each agrees
+with the case as written, to the figures it gives:
+
+* R11: fed from one end, the end rows drop 0.16 and 1.36 mV, and sit
+  0.775 and 0.425 mV from the column mean, which is 1.13 and 0.62 V at out
+  with gm1 × k × Rt × a_sf = 1,452 from gate to out.
+* R12: 3 sigma of M1 is 66 nA against a trim of 500 nA, so the servo does
+  null the selected row's own offset.
+* R13: a 100/2 replica has a threshold sigma of 0.318 mV, which is 0.70 %
+  of M1's current at gm/I = 22 /V, and 2.1 % at 3 sigma.
+* R14: at 3.0 V the centred range leaves 2.83 sigma each side, and a fixed
+  reference 2.0 sigma at the top, above which 2.3 % of rows lie.
+* R15: 1/gm of Mx at 0.5 uA is 67 kOhm for a slope factor of 1.3, and Mx
+  moves by ±0.163 uA over the range. We did not recompute the 63 and 48
+  degree margins, which depend on pole positions that the case does not
+  give.
+* P1: 1 fA through 10^11 Ohm is 0.10 mV at the gate and 0.145 V at out.
+* S2, revised: kT/C on 14.5 pF is 16.9 uVrms at the gate, and the part
+  above 10 Hz referred to in is 1.95, 3.39 and 6.17 uVrms for corners of
+  0.1, 0.3 and 1 Hz.
+* S3, revised: 2 ns of skew takes 20 fC from col and puts 0.2 pC (0.40 V on
+  0.5 pF) on the node, which has decayed to 0.018 mV after 3 us with a
+  0.3 us time constant, far below 1 % of a 50 mV step.
+
+The work on the pseudo-resistor in step 2 adds one fact for the bias cell.
+A diode-connected replica of one M0 segment at 0.5 pA holds VSG at 115 mV
+(4.4 UT) at 27 C, and two segments then read 99.7 GOhm against 103.5 GOhm
+from N × UT / I. At 70 C the same replica's VSG falls to 18 mV, the replica
+leaves saturation, and the pair reads 53.5 GOhm against 118 GOhm from the
+formula (doc/runs/replica_hot.sp, kit models at tt, schematic level). The
+bias cell therefore has to keep the replica's VSG well above UT when hot,
+for example with a smaller current density in the replica, and the
+project's row on ac.f_hp_hz at 70 C will hold it.

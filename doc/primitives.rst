@@ -59,6 +59,11 @@ sits in a substrate ring and a p-channel pair in an n-well ring, and the
 ring is the bulk port. In two-row pairs the tracks of the two rows are
 joined by Metal3 straps on the left.
 
+.. figure:: images/diff_pair_p_w4_l2_f4_d2.png
+
+   diff_pair_p_w4_l2_f4_d2, two crossed rows in an n-well ring (rendered
+   from its layout by ``make images``).
+
 .. list-table::
    :header-rows: 1
 
@@ -219,6 +224,11 @@ device whose bulk the ring ties (an n-channel device in a substrate ring,
 a p-channel device in an n-well ring). Its d, g and s are ports of the
 sweep cell, so LVS checks that the ring is the probe's bulk and that the
 ring is one net. The probe must fit in the inner box with 0.4 um to spare.
+
+.. figure:: images/guard_ring_both_30x30.png
+
+   guard_ring_both_30x30, an n-well ring inside a substrate ring around its
+   probe (rendered from its layout by ``make images``).
 
 Sweep points
 ------------

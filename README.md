@@ -9,21 +9,21 @@ verlay is a Python library of layout primitives for the thick-oxide devices of I
 | `make` | builds every layout and netlist from source into build/ and signs them off with `signoff run` |
 | `make test` | runs the unit tests, then the same build and sign-off (this is what CI runs) |
 
-Both set up what they need first (a venv in .venv with the packages of pyproject.toml). `make build` builds the views alone, and `python -m verlay.build CELL` builds one sweep point of design/sweeps.toml into build/gds/CELL.gds and build/spice/CELL.spice.
+Both set up what they need first (a venv in .venv with the packages of pyproject.toml). `make build` builds the views alone, and `python -m verlay.build CELL` builds one sweep point of design/sweeps.toml into build/gds/CELL.gds and build/spice/CELL.spice. `make images` renders the pictures of doc/primitives.rst from the built layouts into doc/images/, where they are committed.
 
 ## Tools
 
-The project needs, on PATH, the sign-off command `signoff` and the tools it drives (KLayout, Magic, Netgen and ngspice), with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). Only a sign-off whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on signoff/pending, which is not a sign-off.
+The project needs, on PATH, the sign-off command `signoff` and the tools it drives (KLayout, Magic, Netgen and ngspice), with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `python3` (3.11 or later), which runs the testbenches' measurement scripts (verlay/measure, standard library only). Only a sign-off whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on signoff/pending, which is not a sign-off.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| verlay/ | kit access, the device layer (devices.py, route.py, spice.py) and primitives/ |
+| verlay/ | kit access, the device layer (devices.py, arrange.py, route.py, spice.py), primitives/, and measure/ (figures computed from what a testbench writes) |
 | design/sweeps.toml | the primitive sweep points that CI builds and signs off |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, the locked limits copied unchanged, and pending, the list of what is not built or not met |
 | tests/ | unit tests, tests/cases (our own inputs), tests/fixtures (files from elsewhere) and tests/faults (planted faults) |
-| doc/ | design notes |
+| doc/ | design notes, the primitives' datasheet (primitives.rst), the design review, and doc/runs (the small decks and scripts behind figures quoted in the notes) |
 
 Built files go to build/, which is not committed.
