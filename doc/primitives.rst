@@ -220,6 +220,241 @@ a p-channel device in an n-well ring). Its d, g and s are ports of the
 sweep cell, so LVS checks that the ring is the probe's bulk and that the
 ring is one net. The probe must fit in the inner box with 0.4 um to spare.
 
+mim_array
+---------
+
+The array is a grid of equal square cap_cmim units, each drawn by the kit's
+cmim PCell, with every active unit in parallel. The units sit on a pitch of
+the unit plus 2 um. One Metal5 sheet under the whole grid is the bottom plate
+of every unit. The top plates of the active units are joined by TopMetal1
+straps, 2 um wide, that run from the centre of each unit to the centres of
+its right and upper neighbours. Each active unit also gets a 2 um TopMetal1
+square at its centre, because the PCell's own pad is narrower than TM1.a on
+units below about 1.5 um.
+
+With dummies, a ring of one dummy unit surrounds the active units, corners
+included. The dummies' top plates are joined by one TopMetal1 ring, which
+covers every dummy MIM and reaches 0.1 um past it towards the active units.
+Outside the grid the ring drops onto the Metal5 sheet through a row of
+TopVia1 placed 0.6 um off the outer MIM edges, so every dummy is shorted and
+sits on the bottom net. The straps stay at least 1.65 um from the ring
+(TM1.b).
+
+The top plate lies over its own bottom plate everywhere, and the Metal5 sheet
+reaches 1.5 um past the outer MIMs, so the bottom plate shields the top
+plate from the substrate. In the pre-amplifier the top plate therefore goes
+to M1's gate and the bottom plate to the electrode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - unit, the side of one square MIM
+     - 1.145 to 75 um on the 5 nm grid
+   * - rows, columns of active units
+     - 1 to 16
+   * - dummies
+     - true or false, a ring of dummy units all around
+
+The kit's minimum MIM width is 1.14 um, but a square of that side has
+1.2996 um2, just below the 1.3 um2 of MIM.f, so the smallest unit is
+1.145 um. The largest is 75 um, the 5625 um2 of MIM.g. Below 1.64 um the
+spacing between units grows past 2 um, so that the holes between the straps
+stay 1.64 um wide (TM1.b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - top
+     - TopMetal1
+     - top plates of the active units, labelled on the pad of the first
+       active unit
+   * - bottom
+     - Metal5
+     - bottom plate of every unit, dummies included, labelled on the left
+       margin of the sheet
+
+The schematic holds one cap_cmim with w = l = unit for every unit, written
+as top bottom for an active unit and bottom bottom for a dummy. signoff's LVS
+drops the shorted dummies on both sides and accepts the schematic as it is.
+Six more arrays passed drc, lvs and pex once under signoff as temporary
+sweep points: 2 x 3 units of 1.145 um without dummies and 3 x 2 with them,
+1 x 2 units of 75 um without dummies, 16 x 16 units of 2 um with dummies,
+and a single unit and 1 x 3 units of 1.5 um without dummies. They are not in
+design/sweeps.toml, so CI does not sign them off.
+
+.. image:: images/mim_array_u5_r2_c2_d.png
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The testbench benches/mim_array.sp places every sweep point twice and runs
+one AC point at 1 kHz. In the first copy the bottom plate is driven with 1 V
+and the top plate is held at AC ground through a 0 V source. The substrate
+(node 0) and the top plate are then at the same AC voltage, so that source
+carries the plate-to-plate current alone, and C = Im(I / V) / (2 pi f). In
+the second copy both plates follow one source, each through a 0 V source of
+its own, so each source carries only its plate's current to the substrate.
+The deck writes the drives and currents with wrdata, and
+``python3 -m verlay.measure.mim_array`` turns them into figures. It fails on
+a plate-to-plate capacitance that is not positive and on a substrate figure
+below -1 aF. Within 1 aF of zero a substrate figure reads 0, because the
+schematic has no substrate capacitance and ngspice leaves a residue near
+1e-28 F there.
+
+At 1 kHz the series resistance does not matter, since the current read
+gives C times 1 / (1 + (omega R C)\ :sup:`2`). The real part of Cin's
+current in the tt run of the sign-off puts 0.068 Ohm in series with it
+(the model's 55 mOhm per unit plus extracted wiring), an omega R C of 4e-9.
+
+The figures below come from ``signoff run signoff/primitives.toml`` on the
+extracted netlists (parasitics "rc"). The plate-to-plate figures are in pF,
+the substrate figures in fF. The substrate figures come from Magic's wiring
+capacitors, which do not follow the capacitor corner, so they are the same
+at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep point
+     - Plate to plate, tt
+     - slow
+     - fast
+     - Top to substrate
+     - Bottom to substrate
+   * - mim_array_u5_r2_c2_d
+     - 0.1608
+     - 0.1758
+     - 0.1458
+     - 0
+     - 13.8
+   * - mim_array_u10p11_r8_c8_d (Cin)
+     - 10.078
+     - 11.060
+     - 9.097
+     - 8.2
+     - 138.4
+   * - mim_array_u8p52_r3_c3_d (Cc)
+     - 1.0102
+     - 1.1082
+     - 0.9122
+     - 1.7
+     - 34.8
+
+Over 40 mismatch samples at tt, Cin has a sigma over mean of 0.0121 %.
+
+Hand comparison
+~~~~~~~~~~~~~~~
+
+The kit's model gives a unit C = 1.5 fF/um2 x u\ :sup:`2` + 0.04 fF/um x 4u,
+and the array is that times the number of active units. The schematic
+figures come from ``signoff sim signoff/primitives.toml mim_array
+--schematic`` at tt, and the wiring is the sum of the capacitors between top
+and bottom in the extracted netlist that signoff writes
+(build/signoff/primitives/netlists/POINT.spice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep point
+     - Hand (pF)
+     - Schematic (pF)
+     - Extracted wiring (fF)
+     - Hand plus wiring (pF)
+     - Extracted (pF)
+   * - mim_array_u5_r2_c2_d
+     - 0.15320
+     - 0.15320
+     - 7.64
+     - 0.16084
+     - 0.16084
+   * - mim_array_u10p11_r8_c8_d
+     - 9.9159
+     - 9.9159
+     - 162.4
+     - 10.0783
+     - 10.0783
+   * - mim_array_u8p52_r3_c3_d
+     - 0.99224
+     - 0.99224
+     - 17.99
+     - 1.01023
+     - 1.01023
+
+Magic couples every TopMetal1 edge to the Metal5 sheet below with 66 aF/um
+of fringe (the kit's extraction rules), the edges of the PCell's pads over
+the MIM included. For Cin those edges add up to about 2,570 um, or about
+170 fF by that rule, close to the 162 fF extracted. We sized both
+capacitors so that the kit's model alone and the extracted array each land
+within about 1 % of the nominal value. Cin is 0.84 % under 10 pF by the
+model and 0.78 % over it extracted, and Cc is 0.78 % under 1 pF and 1.02 %
+over.
+
+The corners scale only the area coefficient, by 1.1 at cap_wcs and 0.9 at
+cap_bcs, while the perimeter coefficient stays at 0.04 fF/um. For Cin at
+slow that gives 1.1 x 9812.4 + 103.5 + 162.4 = 11059.5 fF, against
+11.0595 pF simulated.
+
+The kit adds a mismatch of 1 %/sqrt(unit area in um2) to each unit, which
+averages over the units. For Cin this is 1 % / sqrt(102.21) / sqrt(64), or
+0.0124 % of the model capacitance and 0.0122 % of the extracted one, since
+the wiring does not vary. signoff's 40 samples gave 0.0121 % on the
+extracted netlist and 0.0142 % on the schematic (``signoff sim`` with
+``--schematic``). A sigma from 40 samples is itself uncertain by about 22 %
+(95 % interval), and both lie inside it.
+
+The substrate figures have no model to compare with, so we compared them
+with the extracted netlists. Summing the capacitors between each port and
+the substrate node there gives 8.158 fF (top) and 138.39 fF (bottom) for
+Cin and 1.655 fF and 34.80 fF for Cc, the same as the testbench prints.
+
+Limits
+~~~~~~
+
+These rows are the project's own and live in signoff/primitives.toml. The
+channel's gain is a_in x gm1 x k x Rt x a_sf with a_in = Cin / (Cin + Cgg +
+Cpar). With Cgg = 3.8 pF and Cpar = 0.34 pF of overlap plus 0.3 pF of
+wiring, a_in is 0.69, and a relative change of Cin moves a_in by
+(1 - a_in) = 0.31 times as much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Kind
+     - Reason
+   * - Cin plate to plate (mim_cin_plate)
+     - 8.8 to 11.2 pF at each corner
+     - binding
+     - The kit moves the MIM by ±10 % over the corners, which moves a_in by
+       about ±3 % (0.27 dB) inside the gain window of 57 to 63 dB. The
+       window is that ±10 % plus 2 % for wiring between the plates. An array
+       one row short (-12.5 %) fails it at the fast corner.
+   * - Cc plate to plate (mim_cc_plate)
+     - 0.88 to 1.12 pF at each corner
+     - binding
+     - The conveyor's loop is sized with Cc. A Cc 12 % low raises the
+       unity-gain frequency (the pair's gm over Cc) and the Rc-Cc zero by
+       14 % while the second pole stays, which with one non-dominant pole
+       costs about 3 degrees of a 60 degree margin.
+   * - Cin top plate to substrate (mim_cin_top_substrate)
+     - at most 100 fF at each corner
+     - binding
+     - This adds to Cpar at M1's gate, whose wiring allowance is 0.3 pF in
+       all. The array gets a third of it, and the tile's gate wiring and M0
+       keep the rest. An array drawn the other way up would put the bottom
+       plate's 138 fF on the gate and fail.
+   * - Cin spread (mim_cin_spread)
+     - sigma over mean at most 0.6 % over 40 samples
+     - stretch
+     - 0.6 % of Cin is 0.19 % of gain, a tenth of the channel's 2 % row on
+       the gain's sigma over mean.
+
 Sweep points
 ------------
 
@@ -242,3 +477,9 @@ Sweep points
      - n-well ring, 20 x 8 um, p-channel probe
    * - guard_ring_both_30x30
      - both rings, 30 x 30 um, p-channel probe
+   * - mim_array_u5_r2_c2_d
+     - 2 x 2 units of 5 um, dummy ring
+   * - mim_array_u10p11_r8_c8_d
+     - Cin, 8 x 8 units of 10.11 um, dummy ring, 122 um square
+   * - mim_array_u8p52_r3_c3_d
+     - Cc, 3 x 3 units of 8.52 um, dummy ring, 54 um square

@@ -5,7 +5,7 @@ from verlay import kit
 
 from conftest import POINTS
 
-METALS = {kit.LAYERS[name][0]: name for name in ("Metal1", "Metal2", "Metal3")}
+METALS = {kit.LAYERS[name][0]: name for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")}
 
 
 def read(gds):

@@ -29,6 +29,7 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
 }
 
 PIN_DATATYPE = 2
@@ -48,6 +49,9 @@ RULES = {
     "TGO.b": 0.27,
     "pSD.c1": 0.03,
     "LU.a": 20.0, "LU.b": 20.0,
+    "MIM.a": 1.14, "MIM.b": 0.6, "MIM.c": 0.6, "MIM.d": 0.36, "MIM.e": 0.6, "MIM.f": 1.3, "MIM.g": 5625.0,
+    "TV1.a": 0.42, "TV1.b": 0.42, "TV1.c": 0.1, "TV1.d": 0.42,
+    "TM1.a": 1.64, "TM1.b": 1.64,
 }
 
 GRID = 5  # nm
