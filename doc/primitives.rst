@@ -220,6 +220,334 @@ a p-channel device in an n-well ring). Its d, g and s are ports of the
 sweep cell, so LVS checks that the ring is the probe's bulk and that the
 ring is one net. The probe must fit in the inner box with 0.4 um to spare.
 
+pseudo_resistor
+---------------
+
+The pseudo-resistor is M0 of the pre-amplifier, the element that biases
+M1's floating gate at v1. It is a chain of sg13_hv_pmos segments in series,
+all in one row and one n-well. The diffusions along the row are a, the inner
+nodes n1, n2 and so on, and b, and every gate sits on g. An n-well ring
+around the row ties the well and is the port w. The well is not tied to a
+or b inside the cell, because the channel holds it at v1, the level of a
+and b, so that no junction leakage flows onto the gate (finding P1 of the
+design review). There are no dummies.
+
+.. image:: images/pseudo_resistor_w0p3_l0p45_s2.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - w, l, one segment
+     - as for the device layer
+   * - segments
+     - 2 to 8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - a, b
+     - Metal2
+     - the two ends of the chain
+   * - g
+     - Metal2
+     - every gate
+   * - w
+     - Metal1
+     - the n-well, the guard ring
+
+The device layer gives every diffusion net a track, so the inner nodes have
+Metal2 tracks of their own under the row, without pins. Note that the row
+has a net named b, so the ring is drawn with the well as its bulk net and
+carries no via to any track.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+In readout the channel sets vre at vreb, the gate voltage of a
+diode-connected replica of M0 whose source is at v1. The testbench
+benches/pseudo_resistor.sp does the same for every sweep point. One kit
+sg13_hv_pmos of the point's segment size has its source and well at v1 and
+0.5 pA pulled out of its drain and gate, and its gate voltage drives the
+gate of the chain under test. The well, a and b sit at v1 = 2.7 V. We take
+the resistance between a at v1 - 1 mV and a at v1 + 1 mV, with b held at v1
+by a 0 V source whose current is measured, once with the gate at the
+replica's level (readout), once at vdd (off) and once at 0 V (reset). A fourth
+instance has a on an ideal 12 pF capacitor to v1 and b at v1, and its gate
+is released from 0 V to the replica's level with a 10 ns edge. The release
+charge is 12 pF times the step of a, read 1 us after the edge.
+
+The post script ``python3 -m verlay.measure.pseudo_resistor`` reads the
+tables that the deck writes and prints, for each point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - r_read_gohm
+     - readout resistance, GOhm
+   * - vsg_read_mv
+     - v1 minus the replica's gate voltage, mV
+   * - f_hp_hz
+     - 1 / (2 pi R 12 pF) with the readout resistance, Hz
+   * - r_off_ratio
+     - resistance with the gate at vdd over the readout resistance
+   * - r_reset_mohm
+     - resistance with the gate at 0 V, MOhm
+   * - release_charge_fc
+     - release charge on 12 pF, fC
+
+The deck sets gmin to 1e-15 S. The kit's PSP devices take none of it, and
+copies of the tt run of the sign-off with gmin at 1e-12, 1e-15 and 1e-18
+gave the same figures.
+
+We place v1 at 0 V in the deck and every other level relative to it. Near
+2.7 V a node voltage is resolved to only about 4e-16 V, and in the 27 Ohm of
+wiring at b this rounds the off current of about 4e-19 A to zero, which is
+what our first run on the extracted cells gave. The substrate reaches the
+cells only through capacitance, so the shift does not change the circuit,
+and at schematic level both placements gave the same figures to four
+digits.
+
+The figures below come from ``signoff run signoff/primitives.toml`` on the
+extracted netlists with wiring resistance (parasitics "rc"). Every corner
+is at 27 C, so the hot case that the channel cares about is not run here.
+
+.. list-table:: pseudo_resistor_w0p3_l0p45_s2, the channel's candidate
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - r_read_gohm
+     - 99.7
+     - 104.0
+     - 80.3
+   * - vsg_read_mv
+     - 114.6
+     - 193.4
+     - 41.6
+   * - f_hp_hz
+     - 0.133
+     - 0.127
+     - 0.165
+   * - r_off_ratio
+     - 23,700
+     - 22,500
+     - 29,200
+   * - r_reset_mohm
+     - 0.0323
+     - 0.0407
+     - 0.0268
+   * - release_charge_fc
+     - 1.25
+     - 1.17
+     - 1.33
+
+.. list-table:: pseudo_resistor_w0p3_l1_s2
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - r_read_gohm
+     - 101.8
+     - 102.3
+     - 100.6
+   * - vsg_read_mv
+     - 169.8
+     - 226.0
+     - 114.4
+   * - f_hp_hz
+     - 0.130
+     - 0.130
+     - 0.132
+   * - r_off_ratio
+     - 23,200
+     - 22,900
+     - 23,600
+   * - r_reset_mohm
+     - 0.0735
+     - 0.0838
+     - 0.0664
+   * - release_charge_fc
+     - 2.90
+     - 2.73
+     - 3.09
+
+.. list-table:: pseudo_resistor_w0p3_l0p45_s4
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - r_read_gohm
+     - 199.4
+     - 208.1
+     - 160.7
+   * - vsg_read_mv
+     - 114.6
+     - 193.4
+     - 41.6
+   * - f_hp_hz
+     - 0.0665
+     - 0.0637
+     - 0.0825
+   * - r_off_ratio
+     - 42,600
+     - 39,500
+     - 54,000
+   * - r_reset_mohm
+     - 0.0645
+     - 0.0814
+     - 0.0535
+   * - release_charge_fc
+     - 2.40
+     - 2.24
+     - 2.58
+
+Hand comparison
+~~~~~~~~~~~~~~~
+
+In weak inversion at zero drain-source voltage a segment has a conductance
+of its forward current over UT. With the gate at the replica's level each
+segment carries the replica's forward current, so a chain of N segments
+reads N UT / I_rep. UT is 25.86 mV at 27 C, which gives 103.5 GOhm for two
+segments at 0.5 pA. The replica's own drain sits only VSG above its
+source, so its forward current is I_rep / (1 - exp(-VSG / UT)), and the
+estimate becomes N UT (1 - exp(-VSG / UT)) / I_rep. This matters at fast,
+where VSG is only 1.6 UT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point and corner
+     - N UT / I_rep (GOhm)
+     - with the replica's drain (GOhm)
+     - measured (GOhm)
+   * - w0p3_l0p45_s2, tt
+     - 103.5
+     - 102.2
+     - 99.7
+   * - w0p3_l1_s2, tt
+     - 103.5
+     - 103.3
+     - 101.8
+   * - w0p3_l0p45_s4, tt
+     - 206.9
+     - 204.5
+     - 199.4
+   * - w0p3_l0p45_s2, fast
+     - 103.5
+     - 82.7
+     - 80.3
+
+Every measured value lies within 3 % below the second estimate.
+
+A segment in reset holds a channel charge of W L Cox (VSG - Vth). The kit's
+model card gives the thick-oxide p-channel device an oxide of 6.945 nm at
+a relative permittivity of 3.9, so Cox is 4.97 fF/um2 and a 0.3 x 0.45 um
+segment has W L Cox = 0.671 fF. The model's operating point in reset
+(VSG = 2.7 V, no drain-source voltage, tt) gives Vth = 0.624 V, so the
+charge is 1.39 fC. The gate overlap of 34.7 nm a side adds W Lov Cox =
+0.052 fF, which takes 0.134 fC onto a as the gate rises by 2.585 V. The
+10 ns edge is much shorter than the node's time constant in reset (32 kOhm
+times 12 pF is 0.39 us), so the channel charge leaves by both ends. For a
+single device half of it reaches a, which gives 0.70 + 0.13 = 0.83 fC. In
+a chain the charge of the inner segments reaches the inner nodes, which
+pass it on to both ends while the chain still conducts. So a receives half
+of the charge of the whole chain, N/2 times that of one segment, and in the
+run below two segments put 1.99 times the charge of one on the node. Half
+the charge of one segment underestimates the two-segment chain by a factor
+of 1.8.
+
+The deck doc/runs/release_charge.sp releases one segment alone and two in
+series on 12 pF at schematic level (tt, with the kit's models), with the
+same stimulus as the testbench, and prints the threshold for both lengths
+(0.672 V at l = 1 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Hand estimate (fC)
+     - Simulated (fC)
+   * - one segment, 0.3 x 0.45 um
+     - 0.83
+     - 0.74, doc/runs/release_charge.sp
+   * - w0p3_l0p45_s2
+     - 1.53
+     - 1.48, doc/runs/release_charge.sp and the testbench at schematic level
+   * - w0p3_l1_s2
+     - 3.16
+     - 3.01, the testbench at schematic level
+   * - w0p3_l0p45_s4
+     - 2.92
+     - 2.94, the testbench at schematic level
+
+The schematic-level runs of the testbench were made with ``signoff sim
+signoff/primitives.toml pseudo_resistor --schematic``. The extracted cells
+read lower (1.25 fC against 1.48 for the candidate at tt). Their devices
+carry pre_layout=0, with which the kit's model takes a gate overlap of
+10.7 nm instead of 34.7 nm, and the two-segment chain of
+doc/runs/release_charge.sp gives 1.00 fC with pre_layout=0 added to its
+device lines. The extraction adds about 90 aF of wiring between a and g.
+Removing those capacitors from a copy of the tt run gives 1.01 fC for the
+candidate, so even a cell with no wiring capacitance between a and g would
+miss the release row.
+
+Limits
+~~~~~~
+
+These rows are the project's own and live in signoff/primitives.toml.
+Each is written for every point and judged at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Kind
+     - Reason
+   * - f_hp_hz
+     - at most 1 Hz
+     - binding
+     - The specification's high-pass row allows at most 1 Hz. M0 on the
+       gate node of about 12 pF alone sets that corner, so the element
+       must meet it on its own.
+   * - r_off_ratio
+     - at least 100
+     - binding
+     - The readout resistance must be the channel conduction of the chain
+       and not a floor of leakage or of the simulator's gmin. A floor 100
+       times higher moves the corner by at most 1 %.
+   * - r_reset_mohm
+     - at most 16.7 MOhm
+     - binding
+     - The reset testbench pulls vre low for 1 ms, and 12 pF must settle
+       within that time in five time constants, so R is at most 1 ms /
+       (5 x 12 pF).
+   * - release_charge_fc
+     - at most 1 fC
+     - binding
+     - 1 fC on the 13 pF of the gate node is 77 uV, which the gain from
+       the gate to the output (A / a_in, about 1,450) makes 0.11 V, the
+       size of the project's limit on the reset pedestal (0.1 V).
+
+Every point meets the first three rows with a wide margin. Every point
+misses the release row at every corner, the candidate by 17 to 33 %, and
+the three misses stand on signoff/pending. A shorter device is not
+available, since the candidate is already at the kit's minimum of 0.3 by
+0.45 um, and two segments put twice the charge of one on the node.
+
 Sweep points
 ------------
 
@@ -242,3 +570,9 @@ Sweep points
      - n-well ring, 20 x 8 um, p-channel probe
    * - guard_ring_both_30x30
      - both rings, 30 x 30 um, p-channel probe
+   * - pseudo_resistor_w0p3_l0p45_s2
+     - w 0.3 um, l 0.45 um, 2 segments, the channel's candidate for M0
+   * - pseudo_resistor_w0p3_l1_s2
+     - w 0.3 um, l 1 um, 2 segments
+   * - pseudo_resistor_w0p3_l0p45_s4
+     - w 0.3 um, l 0.45 um, 4 segments
