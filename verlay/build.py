@@ -6,10 +6,10 @@ import tomllib
 from pathlib import Path
 
 from .checks import ParameterError
-from .primitives import diff_pair, guard_ring
+from .primitives import cascode_mirror, diff_pair, guard_ring
 from .spice import netlist
 
-PRIMITIVES = {"diff_pair": diff_pair, "guard_ring": guard_ring}
+PRIMITIVES = {"diff_pair": diff_pair, "guard_ring": guard_ring, "cascode_mirror": cascode_mirror}
 SWEEPS = Path("design/sweeps.toml")
 
 
