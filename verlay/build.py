@@ -6,10 +6,16 @@ import tomllib
 from pathlib import Path
 
 from .checks import ParameterError
-from .primitives import diff_pair, guard_ring, mim_array, pseudo_resistor
+from .primitives import cascode_mirror, diff_pair, guard_ring, mim_array, pseudo_resistor
 from .spice import netlist
 
-PRIMITIVES = {"diff_pair": diff_pair, "guard_ring": guard_ring, "mim_array": mim_array, "pseudo_resistor": pseudo_resistor}
+PRIMITIVES = {
+    "diff_pair": diff_pair,
+    "guard_ring": guard_ring,
+    "cascode_mirror": cascode_mirror,
+    "mim_array": mim_array,
+    "pseudo_resistor": pseudo_resistor,
+}
 SWEEPS = Path("design/sweeps.toml")
 
 
