@@ -12,7 +12,7 @@ CELLS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' design/sweeps.toml)
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(shell find verlay -name '*.py') design/sweeps.toml
-IMAGES := diff_pair_p_w4_l2_f4_d2 guard_ring_both_30x30
+IMAGES := diff_pair_p_w4_l2_f4_d2 guard_ring_both_30x30 cascode_mirror_n_w2_l15_2to2 mim_array_u5_r2_c2_d pseudo_resistor_w0p3_l0p45_s2
 
 .PHONY: all build signoff test unit images clean
 

@@ -184,7 +184,14 @@ Findings
        the gate. The revision makes vreb with a current-biased replica of
        M0 (see S2).
      - reset testbench (pedestal_v, recovery_ms), and the ac testbench
-       with gmin well below M0's conductance. Not built yet, step 3.
+       with gmin well below M0's conductance. Not built yet, step 3. The
+       pseudo_resistor testbench (step 2) sets the gate with a replica at
+       0.5 pA and reads 80 to 104 GOhm for the minimum pair (0.13 to 0.17 Hz
+       on 12 pF), 22,500 times or more below its off floor, and shows that
+       gmin does not set it. Its release row (at most 1 fC) is missed at
+       1.17 to 1.33 fC with a 10 ns release from 0 V and stays open. A
+       slower edge or a reset level nearer v1 meets it at schematic level
+       (doc/runs/release_edge.sp), and the reset testbench must choose.
    * - R9. The planted fault input_area_quarter passes the noise row
      - Halving W and L (250/1 against 500/2) takes M1 alone from 1.8 to
        2.8 uVrms at tt. The channel goes from about 4 to about 4.6 uVrms

@@ -292,7 +292,10 @@ set, are joined by Metal3 straps on the left. An n-channel mirror sits in a
 substrate ring and a p-channel mirror in an n-well ring, and the ring is the
 bulk port.
 
-.. image:: images/cascode_mirror_n_w2_l15_2to2.png
+.. figure:: images/cascode_mirror_n_w2_l15_2to2.png
+
+   cascode_mirror_n_w2_l15_2to2, the mirror row below and the shorter
+   cascode row above it, in a substrate ring (rendered from its layout by ``make images``).
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +630,10 @@ sweep points: 2 x 3 units of 1.145 um without dummies and 3 x 2 with them,
 and a single unit and 1 x 3 units of 1.5 um without dummies. They are not in
 design/sweeps.toml, so CI does not sign them off.
 
-.. image:: images/mim_array_u5_r2_c2_d.png
+.. figure:: images/mim_array_u5_r2_c2_d.png
+
+   mim_array_u5_r2_c2_d, 2 x 2 active units inside a ring of twelve dummy
+   units (rendered from its layout by ``make images``).
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -807,7 +813,10 @@ or b inside the cell, because the channel holds it at v1, the level of a
 and b, so that no junction leakage flows onto the gate (finding P1 of the
 design review). There are no dummies.
 
-.. image:: images/pseudo_resistor_w0p3_l0p45_s2.png
+.. figure:: images/pseudo_resistor_w0p3_l0p45_s2.png
+
+   pseudo_resistor_w0p3_l0p45_s2, two minimum segments in an n-well
+   ring (rendered from its layout by ``make images``).
 
 .. list-table::
    :header-rows: 1
@@ -1122,6 +1131,39 @@ misses the release row at every corner, the candidate by 17 to 33 %, and
 the three misses stand on signoff/pending. A shorter device is not
 available, since the candidate is already at the kit's minimum of 0.3 by
 0.45 um, and two segments put twice the charge of one on the node.
+
+The charge depends on how the channel releases vre, which the plan leaves
+open, and the reset testbench of the channel will settle it. The deck
+doc/runs/release_edge.sp releases the candidate's two segments on 12 pF at
+schematic level (tt) in two other ways:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Release
+     - Charge (fC)
+     - Resistance in reset (MOhm)
+   * - from 0 V, 10 ns edge (the testbench's case)
+     - 1.49
+     - 0.032
+   * - from 0 V, 1 us edge
+     - 1.05
+     - 0.032
+   * - from 0 V, 10 us edge
+     - 0.38
+     - 0.032
+   * - from v1 - 1.5 V, 10 ns edge
+     - 0.65
+     - 0.061
+   * - from v1 - 1.2 V, 10 ns edge
+     - 0.44
+     - 0.088
+
+A slow edge lets most of the charge leave by the v1 side, and a reset level
+nearer v1 leaves less charge in the channel while the chain still resets
+12 pF in about 1 us. Either would bring the candidate under 1 fC, but the
+row is judged as the testbench stands, and it stays open until the channel
+chooses its reset.
 
 Sweep points
 ------------

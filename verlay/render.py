@@ -8,7 +8,8 @@ import klayout.lay as lay
 from . import kit
 
 WIDTH = 800
-HEIGHT = 600
+HEIGHT_MIN = 160
+HEIGHT_MAX = 800
 
 
 def render(gds, png):
@@ -23,8 +24,13 @@ def render(gds, png):
     view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
+
+    # The picture follows the cell's shape, so that a long row of fingers is not a thin line.
+    extent = view.cellview(0).layout().top_cell().bbox()
+    height = round(WIDTH * 1.1 * extent.height() / max(extent.width(), 1))
+    height = min(max(height, HEIGHT_MIN), HEIGHT_MAX)
     Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), WIDTH, HEIGHT)
+    view.save_image(str(png), WIDTH, height)
 
 
 def main(argv=None):
