@@ -2,14 +2,12 @@
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
+from . import table
 from .table import MeasureError, column, main, read
 
 DATA = "mim_array.txt"
-SWEEPS = Path("design/sweeps.toml")
-PREFIX = "mim_array_"
 
 # Where a plate has no capacitance to the substrate at all (the schematic),
 # ngspice leaves a residue of about 1e-28 F of either sign. Values within this
@@ -17,19 +15,8 @@ PREFIX = "mim_array_"
 RESOLUTION = 1e-18
 
 
-def points(path=SWEEPS):
-    """The mim_array sweep points without their prefix, such as u5_r2_c2_d."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    names = [entry.get("name", "") for entry in data.get("mim_array", [])]
-    if not names:
-        raise MeasureError(f"{path}: no mim_array point")
-    for name in names:
-        if not name.startswith(PREFIX):
-            raise MeasureError(f"{path}: mim_array point {name!r} does not start with {PREFIX}")
-    return [name[len(PREFIX):] for name in names]
+def points(path=table.SWEEPS):
+    return table.points("mim_array", path)
 
 
 def capacitance(current, drive, frequency):

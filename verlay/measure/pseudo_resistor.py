@@ -2,35 +2,18 @@
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from . import table
 from .table import MeasureError
 
-SWEEPS = Path(__file__).resolve().parents[2] / "design" / "sweeps.toml"
-PREFIX = "pseudo_resistor_"
 DC_TABLE = "pseudo_resistor_dc.txt"
 TRAN_TABLE = "pseudo_resistor_tran.txt"
 NODE_FARADS = 12e-12    # the gate node of the channel, and the deck's cnode
 
 
-def points(path=SWEEPS):
-    """Name of every pseudo_resistor sweep point without its prefix, such as w0p3_l0p45_s2."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    entries = data.get("pseudo_resistor")
-    if not isinstance(entries, list) or not entries:
-        raise MeasureError(f"{path}: no [[pseudo_resistor]] points")
-    suffixes = []
-    for entry in entries:
-        name = entry.get("name") if isinstance(entry, dict) else None
-        if not isinstance(name, str) or not name.startswith(PREFIX) or name == PREFIX:
-            raise MeasureError(f"{path}: pseudo_resistor point {name!r} is not named {PREFIX}...")
-        suffixes.append(name[len(PREFIX):])
-    return suffixes
+def points(path=table.SWEEPS):
+    return table.points("pseudo_resistor", path)
 
 
 def resistance(volts, amps, what="resistance"):

@@ -3,7 +3,10 @@
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
+
+SWEEPS = Path(__file__).resolve().parents[2] / "design" / "sweeps.toml"
 
 
 class MeasureError(ValueError):
@@ -59,6 +62,27 @@ def column(data, name, path="table"):
     if name not in data:
         raise MeasureError(f"{path}: no column {name} (has {', '.join(data)})")
     return data[name]
+
+
+def points(primitive, path=SWEEPS):
+    """Sweep points of one primitive, named without its prefix (w0p3_l0p45_s2 for pseudo_resistor_w0p3_l0p45_s2)."""
+    prefix = f"{primitive}_"
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    entries = data.get(primitive)
+    if not isinstance(entries, list) or not entries:
+        raise MeasureError(f"{path}: no {primitive} point")
+    suffixes = []
+    for entry in entries:
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not name.startswith(prefix):
+            raise MeasureError(f"{path}: {primitive} point {name!r} does not start with {prefix}")
+        if name == prefix:
+            raise MeasureError(f"{path}: {primitive} point {name!r} has nothing after {prefix}")
+        suffixes.append(name[len(prefix):])
+    return suffixes
 
 
 def run_folder(argv):
