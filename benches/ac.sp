@@ -23,7 +23,7 @@ Xdut in out col 0 sel_n sel vcas v1 vre vreb v2 ibias vdd 0 channel
 * the sweep.
 Lgate v1 xdut.xp.g 1e18
 Ltrim xdut.xb.trim servo_level 1e18
-Vservo servo_level 0 2.04
+Vservo servo_level vdd -1.26
 Eti ti_hold 0 xdut.tref 0 1
 Lti ti_hold xdut.ti 1e18
 
@@ -33,10 +33,11 @@ Lti ti_hold xdut.ti 1e18
 * error lives in the constants plot, so that an op that fails leaves it at 1e30
 setplot const
 let error = 0
-* servo level: secant steps that null the current holding ti at tref. Each op
-* makes a new plot, so the search keeps its state in variables.
-set t0 = 2.04
-set t1 = 2.06
+* servo level, searched as an offset from vdd, since the trim's gate follows
+* vcas and vcas follows vdd: secant steps that null the current holding ti at
+* tref. Each op makes a new plot, so the search keeps its state in variables.
+set t0 = -1.26
+set t1 = -1.24
 alter vservo dc = $t0
 op
 let error = 1e9 * i(lti)
@@ -83,6 +84,7 @@ let trim_offset = v(xdut.xb.trim) - v(vcas)
 let servo_current = 1e15 * i(vservo)
 let ti_hold = 1e12 * i(lti)
 let m0_vsg = v(v1) - v(vreb)
+let replica_vsd = v(v1) - v(xdut.xb.r0_d)
 let idd = 1e6 * (-i(Vdd)) + 1
 let gate_leak = 1e15 * i(Lgate)
 echo "m1_vsd_v = $&m1_vsd"
@@ -93,6 +95,7 @@ echo "ti_v = $&v(xdut.ti)"
 echo "ti_error_mv = $&ti_err"
 echo "trim_offset_v = $&trim_offset"
 echo "m0_vsg_v = $&m0_vsg"
+echo "replica_vsd_v = $&replica_vsd"
 echo "vout_dc = $&v(out)"
 echo "idd_ua = $&idd"
 echo "gate_leak_fa = $&gate_leak"

@@ -13,7 +13,7 @@ SOURCE = Path(__file__).with_name("channel.nodeset")
 TARGET = Path(__file__).with_name("loop.nodeset")
 IDLE_ROWS = 15
 CELLS = {"xdut.xp.": "xrow0.", "xdut.xb.": "xbias.", "xdut.xc.": "xconv."}
-LINE = re.compile(r"^\.nodeset v\((\S+)\)=(\S+)$")
+LINE = re.compile(r"^\.nodeset v\((\S+)\)=(\S+|\{[^{}]+\})$")
 
 
 def rename(name):

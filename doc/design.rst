@@ -165,15 +165,25 @@ held only by femtoamperes through M0, and the servo's integrator, driven by
 sub-picoampere currents. The testbenches therefore hold M0's gate at v1,
 the servo's output at a level of their own and ti at tref, each through a
 1e18 H inductor, which is a short for the operating point and open at every
-frequency of the sweeps. A secant search moves the servo's level until the
-current holding ti is below 0.2 nA or its next step is below 0.2 mV, which is where the
-servo settles less its own input offset. The current in the first inductor
+frequency of the sweeps. A secant search moves the servo's level, taken as
+an offset below vdd since the trim's gate follows vcas, until the current
+holding ti is below 0.2 nA or its next step is below 0.2 mV, which is where
+the servo settles less its own input offset. The current in the first inductor
 is the net leakage onto the gate (gate_leak_fa), and the current in the
 second is what the servo still delivers at that level (servo_residual_fa).
 Nodeset files give Newton its start (benches/channel.nodeset, written by
-benches/nodeset.py from the ac testbench's operating point at tt, and
-benches/loop.nodeset, written from it by benches/loop_nodeset.py). The
-options are gmin = 1e-15 S, four decades below M0's conductance (the kit's
+benches/nodeset.py from the ac testbench's operating points at tt and 3.0,
+3.3 and 3.6 V, and benches/loop.nodeset, written from it by
+benches/loop_nodeset.py). Each guess is a straight line in vdd from the
+3.3 V point to each of the other two, because with guesses fixed at their
+3.3 V values Newton failed at 3.0 and 3.6 V and ngspice's transient
+fallback took minutes per operating point. A stale nodeset costs too: with
+the one left over from an earlier netlist, which named nodes that the
+netlist no longer has, 2 of the 40 mismatch samples at tt failed to
+converge, and with one written again none did. Write the nodeset again
+after every change of the cells' nets with `make nodeset`, which runs the
+ac testbench at tt and 3.0, 3.3 and 3.6 V and feeds its three operating
+points to benches/nodeset.py. The options are gmin = 1e-15 S, four decades below M0's conductance (the kit's
 PSP devices take none), reltol = 1e-6, abstol = 1e-16 A and itl1 = 1000.
 Newton still fails now and then at one servo level and converges a few
 tens of microvolts away, so the search stops as soon as it is close
@@ -280,6 +290,14 @@ and 0.177 Hz at tt, slow and fast, against 0.5 Hz, and the gain is 58.59,
 row's lower limit, so the sizing study should aim the gain nearer the middle
 of its window.
 
+The M0 replica in the bias cell must stay saturated when hot, or vreb and
+with it M0's gate-source voltage drift. The ac testbench prints its
+source-drain voltage as replica_vsd_v: 0.838, 1.031 and 0.646 V at tt, slow
+and fast, and 0.564, 0.757 and 0.370 V at 70 C, well above the 0.1 V that a
+device in weak inversion needs (`signoff sim signoff/channel.toml ac
+--schematic --corner tt,slow,fast --samples 0`, run on 2026-12-23 at the
+commit that added the figure).
+
 The servo's residual current is the real finding of this table. With ti at
 tref, the servo's output still delivers -301 fA at fast and -0.93 pA at fast
 and 70 C, while its scaled-down outputs can deliver only about 150 fA either
@@ -290,6 +308,129 @@ fails at fast and stays listed. The fix is a servo whose output current is
 far above the leakage at its node, which needs either a much larger Cs or a
 smaller trim gain for the same unity-gain frequency; this is left to the
 sizing step.
+
+Supply at 3.0 and 3.6 V
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The transimpedance reference tref is 0.4 vdd from an rppd divider, so that
+out's centre moves with the top of its range (the review's R14). The ac
+testbench at 3.0 and 3.6 V (`signoff sim signoff/channel.toml ac
+--schematic --corner tt,slow,fast --samples 0 --at vdd=3.0,3.6`, run on
+2026-12-23, outside CI) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ti_v (V) at 3.0 / 3.6 V
+     - 1.200 / 1.440
+     - 1.200 / 1.440
+     - 1.200 / 1.440
+   * - vout_dc (V) at 3.0 / 3.6 V
+     - 1.868 / 2.108
+     - 1.929 / 2.169
+     - 1.807 / 2.047
+   * - gain_db at 3.0 / 3.6 V
+     - 59.59 / 59.64
+     - 60.55 / 60.60
+     - 58.49 / 58.53
+   * - idd_ua at 3.0 / 3.6 V
+     - 35.96 / 36.53
+     - 35.71 / 36.24
+     - 36.25 / 36.87
+   * - trim_offset_v (V) at 3.0 / 3.6 V
+     - -0.199 / -0.164
+     - -0.216 / -0.189
+     - -0.177 / -0.131
+   * - servo_residual_fa (fA) at 3.0 / 3.6 V
+     - -9 / -35
+     - -6 / -11
+     - -144 / -569
+
+ti follows 0.4 vdd, and vout_dc moves by 0.24 V for 0.6 V of supply, the
+reference's 0.4 V/V. With the range's top a fixed 0.2 V below vdd and its
+bottom fixed, the range's centre moves by half the supply's change, 0.30 V,
+so at tt out sits 0.007 V below the centre at 3.0 V, 0.037 V at 3.3 V and
+0.067 V at 3.6 V, against a range of 1.85 V at 3.0 V. The gain moves by less than
+0.05 dB. The DC windows of the plan's table are set for 3.3 V, so v1 and
+vcas leave theirs at the other supplies by design; the servo's residual
+current grows to -569 fA at fast and 3.6 V (-1.55 pA at 70 C), the same
+finding as at 3.3 V. At 70 C the gain at fast and 3.0 V is 57.46 dB, 0.46 dB
+above the gain row's lower limit.
+
+Mismatch at tt
+~~~~~~~~~~~~~~
+
+The ac testbench also runs 40 mismatch samples at tt (`signoff sim
+signoff/channel.toml ac --schematic --corner tt -j 2`, the configuration's
+default seed). All 40 found their operating point once the nodeset was
+written again from the present netlist (section "Operating point"). The
+spread over the 40 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Sigma
+     - Window
+   * - gain_db (dB)
+     - 59.09
+     - 60.16
+     - 0.256
+     - 57 to 63
+   * - gain_vv, sigma over mean
+     -
+     -
+     - 2.96 %
+     - at most 2 % (gain_sigma, stretch)
+   * - col_v (V)
+     - 1.4904
+     - 1.5052
+     - 0.0037
+     - 1.49 to 1.51
+   * - vout_dc (V)
+     - 1.983
+     - 1.993
+     - 0.0019
+     - 1.75 to 2.3
+   * - trim_offset_v (V)
+     - -0.371
+     - -0.043
+     - 0.075
+     - -0.6 to 0.6
+   * - servo_residual_fa (fA)
+     - -236
+     - 357
+     - 111
+     - -75 to 75
+   * - f_hp_hz (Hz)
+     - 0.124
+     - 0.287
+     - 0.036
+     - at most 1 (stretch)
+   * - idd_ua (uA)
+     - 35.39
+     - 36.97
+     - 0.39
+     - at most 40
+
+Three findings. The gain's spread misses the stretch row gain_sigma (2.96 %
+against 2 %); the gain testbench of the next issue must split it between
+M1's gm, the sink and Rt. The column's level sits 2.7 sigma inside its
+±10 mV window: the conveyor's input pair, whose diff_pair candidate also
+misses its own mismatch row, sets this offset, and about one column in 150
+would leave the window. The trim keeps its gate inside its range with 3.0
+sigma to spare at the worse end (-0.371 V against -0.6 V, 5.5 sigma from
+the nominal value), which is the mismatch run of the servo that the
+review asks for (R13); but the servo's residual current spreads by 111 fA,
+so with mismatch the servo misses its capacity at tt as well, not only at
+fast. The rows judge the nominal run alone, so these three are listed on
+signoff/pending.
 
 Output range
 ------------
@@ -360,6 +501,13 @@ conveyor's compensation zero lifts the response above the node's pole, and
 the folded noise is the white noise of M1, M3 and Mx over that band. With
 Cti and the first compensation (Rc 153 kOhm, Cc 1 pF) the figure was 15.9
 to 18.6 uVrms, and without Cti about 30 uVrms.
+
+At 70 C (`signoff sim signoff/channel.toml noise --schematic --corner
+tt,slow,fast --samples 0 --at temp=70`, run on 2026-12-23, outside CI)
+vin_uvrms is 5.00, 4.85 and 5.23 uVrms at tt, slow and fast, still half the
+limit, with M0's share 2.25, 2.01 and 2.58 uVrms, M1's 1.77, 1.76 and 1.79
+and M3's 3.80, 3.75 and 3.86. vin_sampled_uvrms grows to 25.6, 23.6 and
+28.1 uVrms.
 
 Conveyor loop
 -------------

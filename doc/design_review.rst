@@ -98,18 +98,26 @@ CORNER --samples 0`.
    * - S2
      - vin_uvrms 4.36, 4.22 and 4.55 uVrms with M0's share 1.93, 1.72 and
        2.19 uVrms; f_hp_hz at 70 C 0.168, 0.158 and 0.177 Hz. The noise run
-       at 70 C has not been made.
-     - row noise met on the schematic; row highpass_hot met (stretch)
+       at 70 C, made outside CI, gives 5.00, 4.85 and 5.23 uVrms with M0's
+       share 2.25, 2.01 and 2.58 uVrms.
+     - row noise met on the schematic; row highpass_hot met (stretch); the
+       70 C noise run in the channel design notes, section "Noise"
    * - P1
      - the net current onto M0's gate at the operating point, printed as
        gate_leak_fa: -0.54, -0.94 and -1.10 fA at 27 C, and -0.54, -0.43 and
-       -0.28 fA at 70 C, with M0's well at v1.
+       -0.28 fA at 70 C, with M0's well at v1. The M0 replica that sets
+       vreb stays saturated when hot: its source-drain voltage is 0.56, 0.76
+       and 0.37 V at 70 C (replica_vsd_v).
      - printed by the ac testbench
    * - R13
      - the trim steers 0 to 1.5 uA into the column, 7 % of M3 either way,
-       and the gate sits inside its range at the three corners. The
-       servo's residual current at fast (R3) is the open part.
-     - row trim_use met; no mismatch run of the servo yet
+       and the gate sits inside its range at the three corners. Over the
+       ac testbench's 40 mismatch samples at tt the gate stays between
+       -0.371 and -0.043 V (sigma 0.075 V), 3.0 sigma inside the range at
+       the worse end. The servo's residual current (R3) is the open part:
+       -301 fA at fast, and a spread of 111 fA sigma over the samples at tt.
+     - row trim_use met; the mismatch run in the channel design notes,
+       section "Mismatch at tt"; residual listed
    * - R7, R15
      - the loop testbench places 16 pre-amplifiers (15 idle on their own
        supply) and 0.4 pF of wire on col, and runs at ti = tref and at ti
@@ -118,9 +126,12 @@ CORNER --samples 0`.
        and 70.3 degrees at tt, slow and fast.
      - row phase_margin met on the schematic
    * - R14
-     - tref is 0.4 vdd from an rppd divider. The runs at 3.0 and 3.6 V have
-       not been made.
-     - listed
+     - tref is 0.4 vdd from an rppd divider. At 3.0 and 3.6 V ti sits at
+       1.20 and 1.44 V at every corner and out at 1.87 and 2.11 V at tt,
+       within 0.07 V of its range's centre; the gain moves by less than 0.05
+       dB.
+     - the run outside CI in the channel design notes, section "Supply at
+       3.0 and 3.6 V"
    * - R11
      - belongs to the layout step.
      - listed

@@ -111,3 +111,77 @@ def test_missing_dump_fails(tmp_path):
     assert result.returncode == 1
     assert "absent.txt" in result.stderr
     assert not output.exists()
+
+
+# three dumps: each guess a line in vdd from the nominal point to each of the others
+
+LOW = "vdd = 3.0\ncol = 1.5\nv1 = 2.4\nvdd#branch = -1e-05\n"
+NOMINAL = "vdd = 3.3\ncol = 1.5\nv1 = 2.7\nvdd#branch = -1e-05\n"
+HIGH = "vdd = 3.6\ncol = 1.52\nv1 = 2.9\nvdd#branch = -1e-05\n"
+
+
+def dumps(tmp_path, low=LOW, nominal=NOMINAL, high=HIGH):
+    paths = []
+    for name, text in (("low", low), ("nominal", nominal), ("high", high)):
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def test_nodeset_in_vdd(tmp_path):
+    low, nominal, high = dumps(tmp_path)
+    output = tmp_path / "channel.nodeset"
+    result = run(nominal, "--low", low, "--high", high, "-o", output)
+    assert result.returncode == 0, result.stderr
+    # by hand: col is flat below 3.3 V and rises 0.02 V in 0.3 V above it (0.0667 V/V);
+    # v1 rises 0.3 V in 0.3 V below (1 V/V) and 0.2 V in 0.3 V above (0.667 V/V)
+    assert output.read_text().splitlines()[1:] == [
+        ".nodeset v(col)={1.5 + (vdd < 3.3 ? 0 : 0.0666667) * (vdd - 3.3)}",
+        ".nodeset v(v1)={2.7 + (vdd < 3.3 ? 1 : 0.666667) * (vdd - 3.3)}",
+    ]
+
+
+def test_swapped_supplies_fail(tmp_path):
+    low, nominal, high = dumps(tmp_path)
+    result = run(nominal, "--low", high, "--high", low, "-o", tmp_path / "channel.nodeset")
+    assert result.returncode == 1
+    assert "vdd must rise" in result.stderr
+
+
+def test_equal_supplies_fail(tmp_path):
+    low, nominal, high = dumps(tmp_path, low=NOMINAL)
+    result = run(nominal, "--low", low, "--high", high, "-o", tmp_path / "channel.nodeset")
+    assert result.returncode == 1
+    assert "vdd must rise" in result.stderr
+
+
+def test_one_of_low_and_high_fails(tmp_path):
+    low, nominal, high = dumps(tmp_path)
+    result = run(nominal, "--low", low, "-o", tmp_path / "channel.nodeset")
+    assert result.returncode == 1
+    assert "come together" in result.stderr
+
+
+def test_node_missing_at_other_supply_fails(tmp_path):
+    low, nominal, high = dumps(tmp_path, high="vdd = 3.6\ncol = 1.52\n")
+    result = run(nominal, "--low", low, "--high", high, "-o", tmp_path / "channel.nodeset")
+    assert result.returncode == 1
+    assert "high.txt: no v1" in result.stderr
+
+
+def test_dump_without_vdd_fails(tmp_path):
+    low, nominal, high = dumps(tmp_path, low="col = 1.5\nv1 = 2.4\n")
+    result = run(nominal, "--low", low, "--high", high, "-o", tmp_path / "channel.nodeset")
+    assert result.returncode == 1
+    assert "low.txt: no vdd" in result.stderr
+
+
+def test_garbled_other_dump_fails(tmp_path):
+    low, nominal, high = dumps(tmp_path, low="vdd = 3.0\ncol = 1.5x\n")
+    output = tmp_path / "channel.nodeset"
+    output.write_text("old\n")
+    result = run(nominal, "--low", low, "--high", high, "-o", output)
+    assert result.returncode == 1
+    assert "low.txt:2:" in result.stderr
+    assert output.read_text() == "old\n"
