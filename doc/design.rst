@@ -589,8 +589,47 @@ The hand model of the loop above was made for the first compensation
 Evaluation time
 ---------------
 
-No finished run of the whole channel evaluation (the ac testbench with its
-40 mismatch samples, noise, and loop at three corners) has been timed on
-two cores yet. Single runs on this machine took about 10 s for the ac
-testbench at one corner, 40 s for noise and 4 to 5 minutes for loop, which
-places 16 rows. The measurement is on signoff/pending (verlay:study:ci_budget).
+One whole evaluation of the ac, noise and loop testbenches was timed inside
+.ci/run on a clean clone of the commit that added the nodeset in vdd, with
+an empty HOME and `taskset -c 0,1` (two cores, so signoff ran two
+simulations at a time). The times of single runs are from the run folders'
+file times, to the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Core time (s)
+     - Per run (s)
+   * - ac at tt, slow and fast
+     - 3
+     - 15
+     - 5
+   * - ac at 70 C (highpass_hot)
+     - 3
+     - 18
+     - 6
+   * - ac, 40 mismatch samples at tt (gain_sigma)
+     - 40
+     - 194
+     - 5
+   * - noise
+     - 3
+     - 21
+     - 7
+   * - loop (three Tian runs each)
+     - 3
+     - 633
+     - 211
+   * - all, wall time on two cores
+     -
+     - 446
+     -
+
+The whole .ci/run took 9 minutes (541 s): installation and builds, 843
+unit tests in 4 s, the primitives' sign-off (about 2 minutes) and the
+channel's 446 s. The loop testbench is three quarters of the channel's
+time, since it places 16 rows and runs six AC sweeps with their operating
+point searches. The thd, settle, spread, reset and recon testbenches and
+the four planted faults are not in this figure.

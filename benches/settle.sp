@@ -1,0 +1,185 @@
+Channel settle testbench: two rows handed over on a column of 16, 15 pF at out
+* Row A is the channel's own row, row B (Xrow1) and 14 idle rows sit on col
+* with a supply of their own, and the column wire adds 0.4 pF. Each row's
+* select (0 idle, 1 selected) drives its sel_n and sel between vcas and vdd,
+* as its row driver will.
+
+.param edge = 1n
+.param first = 11u
+.param frame = 50u
+.param slot = 3.125u
+.param scan = {first + frame}
+.param late = 2n
+.param stress = 20n
+
+Vdd vdd 0 {vdd}
+Vrows vdd_rows 0 {vdd}
+Iref 0 ibias 1u
+Vv2 v2 0 1.5
+Vre vre vreb 0
+Cload out 0 15p
+Cwire col 0 0.4p
+Vina in_a 0 dc 0 ac 1 pwl(0 0 1u 0 1.01u 0)
+Vinb in_b 0 dc 0 pwl(0 0 1u 0 1.01u 0)
+
+* row selects: A hands over to B after its long slot, B keeps the column for
+* a frame, then they alternate a slot each with the new row's edge on time,
+* 2 ns late, 2 ns early, 20 ns late and 20 ns early, both orders each
+Vsa select_a 0 pwl(
++ 0 1 {first-edge/2} 1 {first+edge/2} 0
++ {scan-edge/2} 0 {scan+edge/2} 1
++ {scan+slot-edge/2} 1 {scan+slot+edge/2} 0
++ {scan+2*slot+late-edge/2} 0 {scan+2*slot+late+edge/2} 1
++ {scan+3*slot-edge/2} 1 {scan+3*slot+edge/2} 0
++ {scan+4*slot-late-edge/2} 0 {scan+4*slot-late+edge/2} 1
++ {scan+5*slot-edge/2} 1 {scan+5*slot+edge/2} 0
++ {scan+6*slot+stress-edge/2} 0 {scan+6*slot+stress+edge/2} 1
++ {scan+7*slot-edge/2} 1 {scan+7*slot+edge/2} 0
++ {scan+8*slot-stress-edge/2} 0 {scan+8*slot-stress+edge/2} 1
++ {scan+9*slot-edge/2} 1 {scan+9*slot+edge/2} 0)
+Vsb select_b 0 pwl(
++ 0 0 {first-edge/2} 0 {first+edge/2} 1
++ {scan-edge/2} 1 {scan+edge/2} 0
++ {scan+slot-edge/2} 0 {scan+slot+edge/2} 1
++ {scan+2*slot-edge/2} 1 {scan+2*slot+edge/2} 0
++ {scan+3*slot+late-edge/2} 0 {scan+3*slot+late+edge/2} 1
++ {scan+4*slot-edge/2} 1 {scan+4*slot+edge/2} 0
++ {scan+5*slot-late-edge/2} 0 {scan+5*slot-late+edge/2} 1
++ {scan+6*slot-edge/2} 1 {scan+6*slot+edge/2} 0
++ {scan+7*slot+stress-edge/2} 0 {scan+7*slot+stress+edge/2} 1
++ {scan+8*slot-edge/2} 1 {scan+8*slot+edge/2} 0
++ {scan+9*slot-stress-edge/2} 0 {scan+9*slot-stress+edge/2} 1)
+Bselna sel_na 0 v = v(vcas) + (v(vdd) - v(vcas)) * (1 - v(select_a))
+Bsela sel_a 0 v = v(vcas) + (v(vdd) - v(vcas)) * v(select_a)
+Bselnb sel_nb 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * (1 - v(select_b))
+Bselb sel_b 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * v(select_b)
+
+Xdut in_a out col 0 sel_na sel_a vcas v1 vre vreb v2 ibias vdd 0 channel
+Xrow1 in_b col 0 sel_nb sel_b v1 vre vdd_rows 0 preamp
+Lrow1 v1 xrow1.g 1e8
+Xrow2 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow2 v1 xrow2.g 1e8
+Xrow3 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow3 v1 xrow3.g 1e8
+Xrow4 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow4 v1 xrow4.g 1e8
+Xrow5 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow5 v1 xrow5.g 1e8
+Xrow6 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow6 v1 xrow6.g 1e8
+Xrow7 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow7 v1 xrow7.g 1e8
+Xrow8 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow8 v1 xrow8.g 1e8
+Xrow9 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow9 v1 xrow9.g 1e8
+Xrow10 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow10 v1 xrow10.g 1e8
+Xrow11 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow11 v1 xrow11.g 1e8
+Xrow12 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow12 v1 xrow12.g 1e8
+Xrow13 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow13 v1 xrow13.g 1e8
+Xrow14 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow14 v1 xrow14.g 1e8
+Xrow15 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Lrow15 v1 xrow15.g 1e8
+
+* Operating point as in the ac testbench: M0's gates, the servo's output and
+* ti are held by inductors, which keep their currents through the transient.
+Lgate v1 xdut.xp.g 1e8
+Ltrim xdut.xb.trim servo_level 1e8
+Vservo servo_level vdd -1.26
+Eti ti_hold 0 xdut.tref 0 1
+Lti ti_hold xdut.ti 1e8
+
+.include $ROOT/benches/channel.nodeset
+.include $ROOT/benches/scan.nodeset
+
+.control
+setplot const
+let error = 0
+* servo level: secant steps below vdd that null the current holding ti at tref
+set t0 = -1.26
+set t1 = -1.24
+alter vservo dc = $t0
+op
+let error = 1e9 * i(lti)
+set e0 = "$&error"
+repeat 8
+  echo "search at $t1 V"
+  alter vservo dc = $t1
+  let error = 1e30
+  op
+  let error = 1e9 * i(lti)
+  if error gt 1e29
+    let shifted = $t1 + 3e-4
+    set t1 = "$&shifted"
+    echo "search again at $t1 V"
+    alter vservo dc = $t1
+    op
+    let error = 1e9 * i(lti)
+  end
+  set e1 = "$&error"
+  if abs(error) lt 0.2
+    break
+  end
+  let next = $t1 - $e1 * ($t1 - $t0) / ($e1 - $e0 + 1e-12)
+  let high = $t1 + 0.05
+  let low = $t1 - 0.05
+  let next = (next gt high) * high + (next lt low) * low + (next le high) * (next ge low) * next
+  if abs(next - $t1) lt 2e-4
+    break
+  end
+  set t0 = $t1
+  set e0 = $e1
+  set t1 = "$&next"
+end
+alter vservo dc = $t1
+
+* gain at 1 kHz and the output's level at the operating point
+ac lin 1 1k 1k
+let gain_vv = vm(out)
+set gain = "$&gain_vv"
+op
+let out_level = v(out)
+set level = "$&out_level"
+echo "out_dc_v = $level"
+echo "gain_vv = $gain"
+
+* cases: row A's and row B's outputs, then the input steps that put them there
+* The transient cannot run at the operating point's femtoampere tolerances,
+* so they are eased for it.
+option reltol=1e-4 abstol=1e-12 itl4=50 method=gear
+set wr_singlescale
+set wr_vecnames
+set cases = ( full small_top small_bottom )
+set targets_a = ( 3.1 3.05 1.0 )
+set targets_b = ( 0.95 3.1 0.95 )
+setplot const
+let index = 1
+repeat 3
+  set number = "$&index"
+  set case = $cases[$number]
+  set target_a = $targets_a[$number]
+  set target_b = $targets_b[$number]
+  let index = index + 1
+  let step_a_v = ($target_a - $level) / $gain
+  let step_b_v = ($target_b - $level) / $gain
+  set step_a = "$&step_a_v"
+  set step_b = "$&step_b_v"
+  alter @vina[pwl] = [ 0 0 1u 0 1.01u $step_a ]
+  alter @vinb[pwl] = [ 0 0 1u 0 1.01u $step_b ]
+  tran 1n 92.25u 0 20n
+  let out_v = v(out)
+  let select_a = v(select_a)
+  let select_b = v(select_b)
+  let gain = out_v * 0 + $gain
+  let step_a = out_v * 0 + $step_a
+  let step_b = out_v * 0 + $step_b
+  wrdata settle_{$case}.txt out_v select_a select_b gain step_a step_b
+  setplot const
+end
+.endc
+.end
