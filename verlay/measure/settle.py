@@ -1,0 +1,296 @@
+"""Settling error at the end of each slot after a hand-over between two rows: python3 -m verlay.measure.settle [FOLDER [CASE ...]]
+
+For each case (full, small_top and small_bottom unless named) the deck writes settle_CASE.txt with wrdata,
+wr_singlescale and wr_vecnames: time, out_v, select_a and select_b (0 idle to 1 selected), then gain, step_a
+and step_b, each the same on every line.
+"""
+
+import bisect
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import table
+from .table import MeasureError
+
+CASES = ("full", "small_top", "small_bottom")
+ROWS = ("A", "B")
+SELECTS = {"A": "select_a", "B": "select_b"}
+CONSTANTS = ("gain", "step_a", "step_b")
+
+# skew of a hand-over, the new row's edge less the old row's
+SKEWS = {0.0: "nominal", 2e-9: "2 ns late", -2e-9: "2 ns early", 20e-9: "20 ns late", -20e-9: "20 ns early"}
+JUDGED = (0.0, 2e-9, -2e-9)
+STRESS = (20e-9, -20e-9)
+
+# edges and slot lengths are read to half of the 1 ns select edge
+TIMING_TOLERANCE = 0.5e-9
+
+# a select further outside 0 to 1 than this is not a select scaled to 0 to 1
+SELECT_MARGIN = 0.1
+
+# A long slot of 10 us is over 30 time constants of the transimpedance node (about 0.3 us), so
+# its end is settled far below 1 % of any step. The slot after row B's frame is the review's
+# case of a row that was idle for a whole frame (16 slots of 3.125 us).
+LONG_SLOT = 10e-6
+FRAME = 50e-6
+
+# Judge 5 ns before the next hand-over's first edge, which is the new row's edge when it is
+# early, so that neither the next gap nor the next overlap reaches the judged value.
+JUDGE_LEAD = 5e-9
+
+# R6: a stuck output, or inputs that never reach the gate, gives a step far from gain x input step
+STEP_TOLERANCE = 0.2
+
+
+def file_name(case):
+    return f"settle_{case}.txt"
+
+
+@dataclass
+class HandOver:
+    new_row: str
+    edge: float
+    skew: float
+
+    @property
+    def old_row(self):
+        return "B" if self.new_row == "A" else "A"
+
+    @property
+    def first_edge(self):
+        return self.edge + min(self.skew, 0.0)
+
+    @property
+    def last_edge(self):
+        return self.edge + max(self.skew, 0.0)
+
+
+@dataclass
+class Slot:
+    row: str
+    start: float
+    end: float
+    judged_at: float
+    opened_by: HandOver | None
+    value: float = math.nan
+
+    @property
+    def length(self):
+        return self.end - self.start
+
+
+@dataclass
+class Judged:
+    case: str
+    slot: Slot
+    error_pct: float
+
+    def describe(self):
+        hand_over = self.slot.opened_by
+        return (f"{self.case}, {hand_over.old_row} to {hand_over.new_row}, {SKEWS[hand_over.skew]}, "
+                f"slot from {hand_over.edge * 1e6:.4f} us")
+
+
+def at(times, values, time):
+    """values at time, interpolated linearly."""
+    index = bisect.bisect_right(times, time) - 1
+    if index < 0 or time > times[-1]:
+        raise MeasureError(f"{time * 1e6:.4f} us is outside the run")
+    if index == len(times) - 1:
+        return values[-1]
+    fraction = (time - times[index]) / (times[index + 1] - times[index])
+    return values[index] + fraction * (values[index + 1] - values[index])
+
+
+def read_case(folder, case):
+    path = Path(folder) / file_name(case)
+    data = table.read(path)
+    for name, values in data.items():
+        if any(isinstance(value, complex) for value in values):
+            raise MeasureError(f"{path}: {name} is complex, so it is not from a transient")
+    names = ("time", "out_v", *SELECTS.values(), *CONSTANTS)
+    columns = {name: table.column(data, name, path) for name in names}
+
+    times = columns["time"]
+    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
+        if after < before:
+            raise MeasureError(f"{path}:{number}: time runs back from {before:g} to {after:g} s")
+    for name in CONSTANTS:
+        if any(value != columns[name][0] for value in columns[name]):
+            raise MeasureError(f"{path}: {name} changes from line to line")
+    for row, name in SELECTS.items():
+        for number, value in enumerate(columns[name], start=2):
+            if not -SELECT_MARGIN <= value <= 1 + SELECT_MARGIN:
+                raise MeasureError(f"{path}:{number}: {name} is {value:g}, outside 0 to 1")
+    return path, columns
+
+
+def crossings(times, values, level=0.5):
+    """(time, rising) wherever values pass level, interpolated. A point exactly at level counts as below it."""
+    found = []
+    for index in range(len(values) - 1):
+        before, after = values[index] - level, values[index + 1] - level
+        if (before > 0) == (after > 0):
+            continue
+        fraction = before / (before - after)
+        time = times[index] + fraction * (times[index + 1] - times[index])
+        found.append((time, after > 0))
+    return found
+
+
+def skew_of(seconds):
+    for skew in SKEWS:
+        if abs(seconds - skew) <= TIMING_TOLERANCE:
+            return skew
+    return None
+
+
+def hand_overs(path, times, selects):
+    """Every hand-over, from the crossings of 0.5 of both selects."""
+    if not (selects["A"][0] > 0.5 and selects["B"][0] <= 0.5):
+        raise MeasureError(f"{path}: row A must be the only row selected at the start")
+    edges = sorted((time, row, rising) for row in ROWS for time, rising in crossings(times, selects[row]))
+
+    found = []
+    owner = "A"
+    pending = None
+    for time, row, rising in edges:
+        if pending is None:
+            pending = (time, row, rising)
+            continue
+        first_time, first_row, first_rising = pending
+        pending = None
+        if row == first_row:
+            raise MeasureError(f"{path}: row {row} {'selects' if first_rising else 'deselects'} at "
+                               f"{first_time * 1e6:.4f} us and turns back at {time * 1e6:.4f} us, "
+                               f"while row {'B' if row == 'A' else 'A'} stays as it was")
+        fall, rise = (time, first_time) if first_rising else (first_time, time)
+        new_row = "B" if owner == "A" else "A"
+        skew = skew_of(rise - fall)
+        if skew is None:
+            raise MeasureError(f"{path}: at the hand-over from row {owner} to row {new_row} at {fall * 1e6:.4f} us "
+                               f"the new row's edge comes {(rise - fall) * 1e9:.3g} ns after the old row's, "
+                               f"which is none of 0, 2 and 20 ns either way")
+        found.append(HandOver(new_row, fall, skew))
+        owner = new_row
+    if pending is not None:
+        raise MeasureError(f"{path}: the hand-over that starts at {pending[0] * 1e6:.4f} us is not finished "
+                           f"by the end of the run")
+    return found
+
+
+def slots(path, times, changes):
+    """The slots between hand-overs, each with the time at which it is judged."""
+    found = []
+    openers = [None, *changes]
+    for index, opened_by in enumerate(openers):
+        row = opened_by.new_row if opened_by else "A"
+        start = opened_by.edge if opened_by else times[0]
+        following = changes[index] if index < len(changes) else None
+        end = following.edge if following else times[-1]
+        judged_at = (following.first_edge if following else end) - JUDGE_LEAD
+        if judged_at <= (opened_by.last_edge if opened_by else start):
+            raise MeasureError(f"{path}: the slot of row {row} from {start * 1e6:.4f} us is too short to judge")
+        found.append(Slot(row, start, end, judged_at, opened_by))
+    return found
+
+
+def judge_case(case, path, columns):
+    times = columns["time"]
+    outputs = columns["out_v"]
+    changes = hand_overs(path, times, {row: columns[name] for row, name in SELECTS.items()})
+    every_slot = slots(path, times, changes)
+    for slot in every_slot:
+        slot.value = at(times, outputs, slot.judged_at)
+
+    # settled output of each row
+    longest = {}
+    for row in ROWS:
+        own = [slot for slot in every_slot if slot.row == row]
+        if not own:
+            raise MeasureError(f"{path}: row {row} is never selected")
+        slot = max(own, key=lambda candidate: candidate.length)
+        if slot.length < LONG_SLOT - TIMING_TOLERANCE:
+            raise MeasureError(f"{path}: row {row} has no slot of {LONG_SLOT * 1e6:g} us or longer "
+                               f"(its longest is {slot.length * 1e6:.4g} us)")
+        longest[row] = slot
+    settled = {row: slot.value for row, slot in longest.items()}
+
+    # measured step against the expected one
+    gain, step_a, step_b = (columns[name][0] for name in CONSTANTS)
+    expected = gain * (step_b - step_a)
+    measured = settled["B"] - settled["A"]
+    if expected == 0:
+        raise MeasureError(f"case {case}: the expected step is 0 V (gain {gain:g} V/V, "
+                           f"input steps {step_a:g} and {step_b:g} V)")
+    if abs(measured - expected) > STEP_TOLERANCE * abs(expected):
+        raise MeasureError(f"case {case}: the output steps by {measured:.4g} V from row A to row B, against "
+                           f"{expected:.4g} V expected ({gain:.4g} V/V times {step_b - step_a:.4g} V), "
+                           f"which is not within {STEP_TOLERANCE:.0%}")
+
+    # slots after a hand-over, against the new row's settled output
+    judged = []
+    for slot in every_slot:
+        if slot.opened_by is None or slot in longest.values():
+            continue
+        error = 100 * abs(slot.value - settled[slot.row]) / abs(measured)
+        judged.append(Judged(case, slot, error))
+
+    for new_row in ROWS:
+        for skew, name in SKEWS.items():
+            if not any(item.slot.opened_by.new_row == new_row and item.slot.opened_by.skew == skew
+                       for item in judged):
+                old_row = "B" if new_row == "A" else "A"
+                raise MeasureError(f"{path}: no short slot handed over from row {old_row} to row {new_row} "
+                                   f"with the new row's edge {name}")
+
+    frame = longest["B"]
+    position = every_slot.index(frame)
+    if frame.length < FRAME - TIMING_TOLERANCE:
+        raise MeasureError(f"{path}: row B's long slot is {frame.length * 1e6:.4g} us, "
+                           f"shorter than a frame of {FRAME * 1e6:g} us")
+    following = every_slot[position + 1:position + 2]
+    after_frame = [item for item in judged if following and item.slot is following[0]]
+    if not after_frame:
+        raise MeasureError(f"{path}: no short slot follows row B's long slot")
+    return measured, judged, after_frame[0]
+
+
+def worst(items):
+    return max(items, key=lambda item: item.error_pct)
+
+
+def measure(folder, cases=CASES):
+    per_case = {}
+    for case in cases:
+        path, columns = read_case(folder, case)
+        per_case[case] = judge_case(case, path, columns)
+
+    judged = [item for _, items, _ in per_case.values() for item in items if item.slot.opened_by.skew in JUDGED]
+    stress = [item for _, items, _ in per_case.values() for item in items if item.slot.opened_by.skew in STRESS]
+    worst_judged = worst(judged)
+    worst_stress = worst(stress)
+    figures = {
+        "error_pct": worst_judged.error_pct,
+        "stress_error_pct": worst_stress.error_pct,
+        "idle_frame_error_pct": worst(after_frame for _, _, after_frame in per_case.values()).error_pct,
+    }
+    for case, (measured, items, _) in per_case.items():
+        figures[f"error_pct_{case}"] = worst(item for item in items if item.slot.opened_by.skew in JUDGED).error_pct
+        figures[f"step_v_{case}"] = measured
+
+    print(f"worst: {worst_judged.describe()}")
+    print(f"worst stress: {worst_stress.describe()}")
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    cases = tuple(argv[1:]) or CASES
+    return table.main(lambda folder: measure(folder, cases), argv[:1])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
