@@ -1,6 +1,7 @@
 # make        builds every layout and netlist and signs them off (primitives, then the channel)
 # make test   runs the unit tests, then the same build and sign-off
 # make images renders the datasheet pictures of doc/primitives.rst
+# make mc SAMPLES=N runs N mismatch samples of the ac and spread testbenches at tt
 # make nodeset writes the testbenches' nodeset files again from the ac testbench at 3.0, 3.3 and 3.6 V
 
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
@@ -17,7 +18,7 @@ BLOCKS := preamp bias conveyor channel
 BLOCK_SPICE := $(BLOCKS:%=build/spice/%.spice)
 IMAGES := diff_pair_p_w4_l2_f4_d2 guard_ring_both_30x30 cascode_mirror_n_w2_l15_2to2 mim_array_u5_r2_c2_d pseudo_resistor_w0p3_l0p45_s2
 
-.PHONY: all build signoff test unit images nodeset clean
+.PHONY: all build signoff test unit images nodeset mc clean
 
 all: signoff
 
@@ -51,6 +52,10 @@ images: $(IMAGES:%=doc/images/%.png)
 doc/images/%.png: build/gds/%.gds | $(VENV)/ready
 	$(PY) -m verlay.render $< $@
 
+SAMPLES ?= 40
+mc: $(BLOCK_SPICE)
+	signoff sim signoff/channel.toml ac spread --schematic --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/signoff/mc
+
 # after every change of the cells' nets: Newton's start for the ac, noise and loop testbenches
 NODESET_OP := build/signoff/vdd/spec/ac/tt_vdd_%/operating_point.txt
 # signoff sim exits 1 when a row misses at 3.0 or 3.6 V, since the DC windows are set for 3.3 V;
@@ -59,6 +64,7 @@ nodeset: $(BLOCK_SPICE)
 	-signoff sim signoff/channel.toml ac --schematic --corner tt --samples 0 --at vdd=3.0,3.3,3.6 --out build/signoff/vdd
 	python3 benches/nodeset.py $(subst %,3.3,$(NODESET_OP)) --low $(subst %,3.0,$(NODESET_OP)) --high $(subst %,3.6,$(NODESET_OP)) -o benches/channel.nodeset
 	python3 benches/loop_nodeset.py
+	python3 benches/scan_nodeset.py
 
 clean:
 	rm -rf build

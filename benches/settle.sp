@@ -1,14 +1,15 @@
 Channel settle testbench: two rows handed over on a column of 16, 15 pF at out
-* Row A is the channel's own row, row B (Xrow1) and 14 idle rows sit on col
-* with a supply of their own, and the column wire adds 0.4 pF. Each row's
-* select (0 idle, 1 selected) drives its sel_n and sel between vcas and vdd,
-* as its row driver will.
+* The channel's own row holds the operating point, and rows A (Xrow1) and B
+* (Xrow2) and 13 idle rows sit on col with a supply of their own; the column
+* wire adds 0.4 pF. Each row's select (0 idle, 1 selected) drives its sel_n
+* and sel between vcas and vdd, as its row driver will.
 
 .param edge = 1n
-.param first = 11u
+.param lead = 1u
+.param long = 10u
 .param frame = 50u
 .param slot = 3.125u
-.param scan = {first + frame}
+.param scan = {lead + long + frame}
 .param late = 2n
 .param stress = 20n
 
@@ -19,14 +20,19 @@ Vv2 v2 0 1.5
 Vre vre vreb 0
 Cload out 0 15p
 Cwire col 0 0.4p
-Vina in_a 0 dc 0 ac 1 pwl(0 0 1u 0 1.01u 0)
-Vinb in_b 0 dc 0 pwl(0 0 1u 0 1.01u 0)
+Vinc in_c 0 dc 0 ac 1
+Vina in_a 0 dc 0 pwl(0 0 0.2u 0 0.21u 0)
+Vinb in_b 0 dc 0 pwl(0 0 0.2u 0 0.21u 0)
 
-* row selects: A hands over to B after its long slot, B keeps the column for
-* a frame, then they alternate a slot each with the new row's edge on time,
-* 2 ns late, 2 ns early, 20 ns late and 20 ns early, both orders each
+* Row selects. The channel's own row hands over to row A at once, since
+* its gate was held with the row selected and the scanned rows' gates hold
+* the charge of an idle row. Row A keeps the column for a long slot, row B
+* for a frame, then they alternate a slot each with the new row's edge on
+* time, 2 ns late, 2 ns early, 20 ns late and 20 ns early, in both orders.
+Vsc select_c 0 pwl(0 1 {lead-edge/2} 1 {lead+edge/2} 0)
 Vsa select_a 0 pwl(
-+ 0 1 {first-edge/2} 1 {first+edge/2} 0
++ 0 0 {lead-edge/2} 0 {lead+edge/2} 1
++ {lead+long-edge/2} 1 {lead+long+edge/2} 0
 + {scan-edge/2} 0 {scan+edge/2} 1
 + {scan+slot-edge/2} 1 {scan+slot+edge/2} 0
 + {scan+2*slot+late-edge/2} 0 {scan+2*slot+late+edge/2} 1
@@ -38,7 +44,7 @@ Vsa select_a 0 pwl(
 + {scan+8*slot-stress-edge/2} 0 {scan+8*slot-stress+edge/2} 1
 + {scan+9*slot-edge/2} 1 {scan+9*slot+edge/2} 0)
 Vsb select_b 0 pwl(
-+ 0 0 {first-edge/2} 0 {first+edge/2} 1
++ 0 0 {lead+long-edge/2} 0 {lead+long+edge/2} 1
 + {scan-edge/2} 1 {scan+edge/2} 0
 + {scan+slot-edge/2} 0 {scan+slot+edge/2} 1
 + {scan+2*slot-edge/2} 1 {scan+2*slot+edge/2} 0
@@ -49,15 +55,17 @@ Vsb select_b 0 pwl(
 + {scan+7*slot+stress-edge/2} 0 {scan+7*slot+stress+edge/2} 1
 + {scan+8*slot-edge/2} 1 {scan+8*slot+edge/2} 0
 + {scan+9*slot-stress-edge/2} 0 {scan+9*slot-stress+edge/2} 1)
-Bselna sel_na 0 v = v(vcas) + (v(vdd) - v(vcas)) * (1 - v(select_a))
-Bsela sel_a 0 v = v(vcas) + (v(vdd) - v(vcas)) * v(select_a)
+Bselnc sel_nc 0 v = v(vcas) + (v(vdd) - v(vcas)) * (1 - v(select_c))
+Bselc sel_c 0 v = v(vcas) + (v(vdd) - v(vcas)) * v(select_c)
+Bselna sel_na 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * (1 - v(select_a))
+Bsela sel_a 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * v(select_a)
 Bselnb sel_nb 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * (1 - v(select_b))
 Bselb sel_b 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * v(select_b)
 
-Xdut in_a out col 0 sel_na sel_a vcas v1 vre vreb v2 ibias vdd 0 channel
-Xrow1 in_b col 0 sel_nb sel_b v1 vre vdd_rows 0 preamp
+Xdut in_c out col 0 sel_nc sel_c vcas v1 vre vreb v2 ibias vdd 0 channel
+Xrow1 in_a col 0 sel_na sel_a v1 vre vdd_rows 0 preamp
 Lrow1 v1 xrow1.g 1e8
-Xrow2 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
+Xrow2 in_b col 0 sel_nb sel_b v1 vre vdd_rows 0 preamp
 Lrow2 v1 xrow2.g 1e8
 Xrow3 0 col 0 vdd_rows vcas v1 vre vdd_rows 0 preamp
 Lrow3 v1 xrow3.g 1e8
@@ -90,19 +98,23 @@ Lrow15 v1 xrow15.g 1e8
 * ti are held by inductors, which keep their currents through the transient.
 Lgate v1 xdut.xp.g 1e8
 Ltrim xdut.xb.trim servo_level 1e8
-Vservo servo_level vdd -1.26
+Vservo servo_level vdd -1.21
 Eti ti_hold 0 xdut.tref 0 1
 Lti ti_hold xdut.ti 1e8
 
 .include $ROOT/benches/channel.nodeset
 .include $ROOT/benches/scan.nodeset
 
+* without a shunt at every node the transient stops at a hand-over with its
+* step too small; 1e12 Ohm on M0's gate node is a 14 s time constant
+.options rshunt=1e12
+
 .control
 setplot const
 let error = 0
 * servo level: secant steps below vdd that null the current holding ti at tref
-set t0 = -1.26
-set t1 = -1.24
+set t0 = -1.21
+set t1 = -1.20
 alter vservo dc = $t0
 op
 let error = 1e9 * i(lti)
@@ -148,10 +160,19 @@ set level = "$&out_level"
 echo "out_dc_v = $level"
 echo "gain_vv = $gain"
 
+* The transients cannot run at the operating point's femtoampere tolerances,
+* so they are eased for them. A scanned row sits off the operating point's
+* output, because selection moves M1's drain by a few millivolts and that
+* couples onto the floating gate. A short run with row A selected and no
+* input measures the offset, so that the cases reach the range's ends.
+option reltol=1e-4 abstol=1e-12 itl4=50
+tran 20n 8u 0 100n
+meas tran scanned_out find v(out) at=7.9u
+let shift_v = scanned_out - $level
+set shift = "$&shift_v"
+echo "scan_shift_v = $shift"
+
 * cases: row A's and row B's outputs, then the input steps that put them there
-* The transient cannot run at the operating point's femtoampere tolerances,
-* so they are eased for it.
-option reltol=1e-4 abstol=1e-12 itl4=50 method=gear
 set wr_singlescale
 set wr_vecnames
 set cases = ( full small_top small_bottom )
@@ -165,13 +186,13 @@ repeat 3
   set target_a = $targets_a[$number]
   set target_b = $targets_b[$number]
   let index = index + 1
-  let step_a_v = ($target_a - $level) / $gain
-  let step_b_v = ($target_b - $level) / $gain
+  let step_a_v = ($target_a - $level - $shift) / $gain
+  let step_b_v = ($target_b - $level - $shift) / $gain
   set step_a = "$&step_a_v"
   set step_b = "$&step_b_v"
-  alter @vina[pwl] = [ 0 0 1u 0 1.01u $step_a ]
-  alter @vinb[pwl] = [ 0 0 1u 0 1.01u $step_b ]
-  tran 1n 92.25u 0 20n
+  alter @vina[pwl] = [ 0 0 0.2u 0 0.21u $step_a ]
+  alter @vinb[pwl] = [ 0 0 0.2u 0 0.21u $step_b ]
+  tran 20n 92.25u 0 100n
   let out_v = v(out)
   let select_a = v(select_a)
   let select_b = v(select_b)

@@ -112,19 +112,23 @@ Lrow15 v1 xrow15.g 1e8
 * ti are held by inductors, which keep their currents through the transient.
 Lgate v1 xdut.xp.g 1e8
 Ltrim xdut.xb.trim servo_level 1e8
-Vservo servo_level vdd -1.26
+Vservo servo_level vdd -1.21
 Eti ti_hold 0 xdut.tref 0 1
 Lti ti_hold xdut.ti 1e8
 
 .include $ROOT/benches/channel.nodeset
 .include $ROOT/benches/scan.nodeset
 
+* without a shunt at every node the transient stops at a hand-over with its
+* step too small; 1e12 Ohm on M0's gate node is a 14 s time constant
+.options rshunt=1e12
+
 .control
 setplot const
 let error = 0
 * servo level: secant steps below vdd that null the current holding ti at tref
-set t0 = -1.26
-set t1 = -1.24
+set t0 = -1.21
+set t1 = -1.20
 alter vservo dc = $t0
 op
 let error = 1e9 * i(lti)
@@ -163,10 +167,10 @@ alter vservo dc = $t1
 * one frame, each row selected for a slot
 * The transient cannot run at the operating point's femtoampere tolerances,
 * so they are eased for it.
-option reltol=1e-4 abstol=1e-12 itl4=50
+option reltol=1e-3 abstol=1e-12 itl4=50 method=gear
 set wr_singlescale
 set wr_vecnames
-tran 1n 50u 0 20n
+tran 20n 50u 0 100n
 let out_v = v(out)
 let slot_s = out_v * 0 + 3.125u
 let rows = out_v * 0 + 16

@@ -130,11 +130,11 @@ Every finger is an instance of its own. Currents are ratios of ibias
      - 3 x 4 units of 50 um
      - 45 pF integrator
    * - conveyor.pair, tail
-     - 2 x 4/2 a side, 4 fingers of nw
-     - 2 uA tail
+     - 2 x 4/2 a side, 1 finger of nw
+     - 0.5 uA tail. While the pair slews, its tail current flows through Cc into col; with 2 uA it outran Mx's least current (0.34 uA) and cut Mx off, and col then recovered at 0.34 uA over 5 to 10 us (settle testbench, section Scanning)
    * - conveyor.load
      - 2 x 4/1
-     - twice Mx's unit at twice its current, so the pair's output rests at Mx's gate level
+     - twice Mx's unit; at the 0.5 uA tail each side runs at a quarter of Mx's current density, which moves col by 0.3 mV
    * - conveyor.mx, copy, cascode
      - 4/1, 10, 4/0.5
      - Mx at 0.5 uA and k = 10

@@ -304,7 +304,39 @@ def test_idle_row_selected_and_deselected_fails(tmp_path):
 def test_row_b_selected_at_the_start_fails(tmp_path):
     write_all(tmp_path)
     edit_lines(tmp_path, "small_bottom", lambda lines: lines.__setitem__(0, HEADER.replace("select_a select_b", "select_b select_a").rstrip()))
-    with pytest.raises(MeasureError, match="row A must be the only row selected at the start"):
+    with pytest.raises(MeasureError, match="row B is selected at the start"):
+        settle.measure(tmp_path)
+
+
+def lead_in(lines, row_column, until):
+    """A third row holds the column before until: the given select reads 0 there."""
+    for index in range(1, len(lines)):
+        words = lines[index].split()
+        if float(words[0]) < until:
+            words[row_column] = f"{0.0:.12e}"
+            lines[index] = " " + " ".join(words)
+
+
+def test_third_row_before_row_a(tmp_path):
+    # the testbench's order: the channel's own row holds the column for 0.5 us, then row A takes it
+    hand_overs, end = timeline(first=10.5e-6, frame=60.5e-6)
+    write_all(tmp_path, hand_overs={case: hand_overs for case in settle.CASES}, end={case: end for case in settle.CASES})
+    for case in settle.CASES:
+        edit_lines(tmp_path, case, lambda lines: lead_in(lines, 2, 0.5e-6))
+    figures = settle.measure(tmp_path)
+    assert figures["error_pct"] == pytest.approx(error(4), rel=1e-4)
+    assert figures["idle_frame_error_pct"] == pytest.approx(error(1), rel=1e-4)
+
+
+def test_row_b_first_after_a_third_row_fails(tmp_path):
+    hand_overs, end = timeline(first=10.5e-6, frame=60.5e-6)
+    write_all(tmp_path, hand_overs={case: hand_overs for case in settle.CASES}, end={case: end for case in settle.CASES})
+
+    def swap(lines):
+        lead_in(lines, 2, 0.5e-6)
+        lines[0] = HEADER.replace("select_a select_b", "select_b select_a").rstrip()
+    edit_lines(tmp_path, "full", swap)
+    with pytest.raises(MeasureError, match="row A is not the first to be selected"):
         settle.measure(tmp_path)
 
 
@@ -382,10 +414,22 @@ def test_frame_of_row_b(tmp_path, frame, fails):
     hand_overs, end = timeline(frame=frame)
     write_all(tmp_path, hand_overs={"full": hand_overs}, end={"full": end})
     if fails:
-        with pytest.raises(MeasureError, match="row B's long slot is 50 us, shorter than a frame of 50 us"):
+        with pytest.raises(MeasureError, match="the longest slot, row B's, is 50 us, shorter than a frame of 50 us"):
             settle.measure(tmp_path)
     else:
         assert settle.measure(tmp_path)["idle_frame_error_pct"] == pytest.approx(error(1), rel=1e-4)
+
+
+def test_frame_of_row_a(tmp_path):
+    # the testbench's order: row A hands over early, row B keeps the column for 10 us, row A for a
+    # frame, and the short slots follow; the first of them is row B's, after a frame idle
+    hand_overs = [(1e-6, 0.0), (11e-6, 0.0)] + [(61e-6 + index * SLOT, skew) for index, skew in enumerate(SHORT_SKEWS)]
+    end = 61e-6 + len(SHORT_SKEWS) * SLOT
+    write_all(tmp_path, hand_overs={case: hand_overs for case in settle.CASES},
+              end={case: end for case in settle.CASES})
+    figures = settle.measure(tmp_path)
+    assert figures["idle_frame_error_pct"] == pytest.approx(error(1), rel=1e-4)
+    assert figures["error_pct"] == pytest.approx(error(4), rel=1e-4)
 
 
 def test_row_b_never_selected_fails(tmp_path):
@@ -400,7 +444,7 @@ def test_frame_at_the_end_of_the_run_fails(tmp_path):
     hand_overs = [(FIRST_EDGE + index * SLOT, skew) for index, skew in enumerate(skews)]
     end = hand_overs[-1][0] + 50e-6
     write_all(tmp_path, hand_overs={"small_bottom": hand_overs}, end={"small_bottom": end})
-    with pytest.raises(MeasureError, match="no short slot follows row B's long slot"):
+    with pytest.raises(MeasureError, match="no short slot follows row B's frame-long slot"):
         settle.measure(tmp_path)
 
 

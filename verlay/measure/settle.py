@@ -2,7 +2,8 @@
 
 For each case (full, small_top and small_bottom unless named) the deck writes settle_CASE.txt with wrdata,
 wr_singlescale and wr_vecnames: time, out_v, select_a and select_b (0 idle to 1 selected), then gain, step_a
-and step_b, each the same on every line.
+and step_b, each the same on every line. Row A holds the column at the start, or takes it from a third row
+first; what comes before is not judged.
 """
 
 import bisect
@@ -31,8 +32,8 @@ TIMING_TOLERANCE = 0.5e-9
 SELECT_MARGIN = 0.1
 
 # A long slot of 10 us is over 30 time constants of the transimpedance node (about 0.3 us), so
-# its end is settled far below 1 % of any step. The slot after row B's frame is the review's
-# case of a row that was idle for a whole frame (16 slots of 3.125 us).
+# its end is settled far below 1 % of any step. The slot after the run's longest slot, which must
+# last a frame (16 slots of 3.125 us), is the review's case of a row that was idle for a frame.
 LONG_SLOT = 10e-6
 FRAME = 50e-6
 
@@ -147,11 +148,22 @@ def skew_of(seconds):
     return None
 
 
-def hand_overs(path, times, selects):
-    """Every hand-over, from the crossings of 0.5 of both selects."""
-    if not (selects["A"][0] > 0.5 and selects["B"][0] <= 0.5):
-        raise MeasureError(f"{path}: row A must be the only row selected at the start")
+def first_selection(path, times, selects):
+    """When row A takes the column: at the start, or at its first rising edge when another row held it before."""
+    if selects["B"][0] > 0.5:
+        raise MeasureError(f"{path}: row B is selected at the start")
+    if selects["A"][0] > 0.5:
+        return times[0]
     edges = sorted((time, row, rising) for row in ROWS for time, rising in crossings(times, selects[row]))
+    if not edges or edges[0][1:] != ("A", True):
+        raise MeasureError(f"{path}: neither row is selected at the start, and row A is not the first to be selected")
+    return edges[0][0]
+
+
+def hand_overs(path, times, selects, start):
+    """Every hand-over after row A takes the column at start, from the crossings of 0.5 of both selects."""
+    edges = sorted((time, row, rising) for row in ROWS for time, rising in crossings(times, selects[row])
+                   if time > start)
 
     found = []
     owner = "A"
@@ -181,13 +193,13 @@ def hand_overs(path, times, selects):
     return found
 
 
-def slots(path, times, changes):
-    """The slots between hand-overs, each with the time at which it is judged."""
+def slots(path, times, changes, first):
+    """The slots between hand-overs from row A's first selection at first, each with the time at which it is judged."""
     found = []
     openers = [None, *changes]
     for index, opened_by in enumerate(openers):
         row = opened_by.new_row if opened_by else "A"
-        start = opened_by.edge if opened_by else times[0]
+        start = opened_by.edge if opened_by else first
         following = changes[index] if index < len(changes) else None
         end = following.edge if following else times[-1]
         judged_at = (following.first_edge if following else end) - JUDGE_LEAD
@@ -200,8 +212,10 @@ def slots(path, times, changes):
 def judge_case(case, path, columns):
     times = columns["time"]
     outputs = columns["out_v"]
-    changes = hand_overs(path, times, {row: columns[name] for row, name in SELECTS.items()})
-    every_slot = slots(path, times, changes)
+    selects = {row: columns[name] for row, name in SELECTS.items()}
+    first = first_selection(path, times, selects)
+    changes = hand_overs(path, times, selects, first)
+    every_slot = slots(path, times, changes, first)
     for slot in every_slot:
         slot.value = at(times, outputs, slot.judged_at)
 
@@ -246,15 +260,15 @@ def judge_case(case, path, columns):
                 raise MeasureError(f"{path}: no short slot handed over from row {old_row} to row {new_row} "
                                    f"with the new row's edge {name}")
 
-    frame = longest["B"]
+    frame = max(every_slot, key=lambda slot: slot.length)
     position = every_slot.index(frame)
     if frame.length < FRAME - TIMING_TOLERANCE:
-        raise MeasureError(f"{path}: row B's long slot is {frame.length * 1e6:.4g} us, "
+        raise MeasureError(f"{path}: the longest slot, row {frame.row}'s, is {frame.length * 1e6:.4g} us, "
                            f"shorter than a frame of {FRAME * 1e6:g} us")
     following = every_slot[position + 1:position + 2]
     after_frame = [item for item in judged if following and item.slot is following[0]]
     if not after_frame:
-        raise MeasureError(f"{path}: no short slot follows row B's long slot")
+        raise MeasureError(f"{path}: no short slot follows row {frame.row}'s frame-long slot")
     return measured, judged, after_frame[0]
 
 

@@ -1,8 +1,11 @@
 """Spread of the rows' output levels: python3 -m verlay.measure.spread [FOLDER]
 
 Reads spread.txt, the wrdata of one scanned frame (time, out_v, and the
-constant columns slot_s and rows), takes out_v at the end of each row's slot
-and prints their sigma about the frame's mean.
+constant columns slot_s and rows), takes out_v at the end of the slots of
+rows 1 to rows - 1 and prints their sigma about their mean. Row 0 is left
+out: it was selected at the operating point, where every gate was held, so
+its gate keeps the charge of a selected row, while the others keep that of
+an idle row, which is what the array has.
 """
 
 import math
@@ -41,9 +44,9 @@ def levels(data, path="spread.txt"):
     outputs = table.column(data, "out_v", path)
     slot = constant(data, "slot_s", path)
     rows = constant(data, "rows", path)
-    if slot <= 0 or rows != int(rows) or rows < 2:
+    if slot <= 0 or rows != int(rows) or rows < 3:
         raise MeasureError(f"{path}: a slot of {slot:g} s and {rows:g} rows make no frame")
-    return [value_at(times, outputs, (row + 1) * slot - BEFORE_EDGE, path) for row in range(int(rows))]
+    return [value_at(times, outputs, (row + 1) * slot - BEFORE_EDGE, path) for row in range(1, int(rows))]
 
 
 def spread(values):
