@@ -530,8 +530,16 @@ degrees at fast (`signoff sim signoff/channel.toml loop --schematic
 --corner CORNER --samples 0` with that compensation). Raising Rc to
 229 kOhm puts the zero in the left half-plane over the whole range, and Cc
 of 5.1 pF brings the crossing down to where the column's pole and Rc's pole
-against gx leave enough phase. The figures with the chosen values, from the
-same command:
+against gx leave enough phase. With the pair's first tail of 2 uA that gave
+64.5, 60.0 and 70.3 degrees at tt, slow and fast, each at the top of the
+range, with the loop crossing near 3 MHz.
+
+The settle testbench then showed that a 2 uA tail cannot stay. While the
+pair slews, its tail current flows through Cc into the column, and 2 uA
+outruns Mx's least current, so Mx is cut off and col recovers only at the
+net 0.34 uA (section "Scanning"). The tail is now 0.5 uA, which lowers the
+pair's gm four times and the crossing with it. Rc and Cc were kept, and the
+figures with the 0.5 uA tail, from the same command:
 
 .. list-table::
    :header-rows: 1
@@ -541,42 +549,157 @@ same command:
      - slow
      - fast
    * - pm_deg at ti = tref (Mx 0.51, 0.49, 0.53 uA)
-     - 81.2
-     - 75.1
-     - 89.0
+     - 119.3
+     - 126.2
+     - 112.6
    * - pm_deg with out at 0.95 V (Mx 0.34, 0.33, 0.35 uA)
-     - 110.2
-     - 103.8
      - 100.0
+     - 107.1
+     - 92.8
    * - pm_deg with out at 3.1 V (Mx 0.69, 0.65, 0.73 uA)
-     - 64.5
-     - 60.0
-     - 70.3
+     - 131.1
+     - 138.2
+     - 123.9
    * - pm_deg, the worst
-     - 64.5
-     - 60.0
-     - 70.3
+     - 100.0
+     - 107.1
+     - 92.8
    * - ugf_hz at ti = tref (MHz)
-     - 2.99
-     - 3.20
-     - 2.67
+     - 0.25
+     - 0.25
+     - 0.26
    * - gm_db, the least (dB)
-     - 23.6
-     - 23.1
-     - 24.2
+     - 27.7
+     - 26.9
+     - 28.5
 
-The worst case is the top of the range, where Mx's larger gm raises the
-crossing towards Rc's pole against gx. At slow it sits on the limit of 60
-degrees (60.04), so the sizing study must buy margin there (a larger Cc or
-a smaller pair gm lowers the crossing). The loop testbench alone adds a
-1e12 Ohm shunt at every node (rshunt), without which its operating point at
-the bottom of the range at tt did not converge.
+The worst case is now the bottom of the range. The loop is overdamped, and
+its crossing near 0.25 MHz is slow against a 3.125 us slot, which the
+settle testbench shows. Rc and Cc should be chosen again for the smaller
+tail in the sizing step. The loop testbench alone adds a 1e12 Ohm shunt at
+every node (rshunt), without which its operating point at the bottom of the
+range at tt did not converge.
 
 pm_deg is the worst of the three cases, as the row phase_margin takes it.
 The gain margin is read at the phase's crossing of -180 degrees above the
 unity-gain frequency. Below about 10 kHz the loop gain exceeds 60 dB, and
 the two AC runs of Tian's method lose the precision to place its phase, so
 the testbench sweeps from 10 kHz.
+
+Scanning
+--------
+
+Two testbenches scan rows on a column of 16, with 0.4 pF of wire on col and
+the 15 extra rows on a supply of their own. Each row's select runs from 0
+(idle) to 1 (selected) with 1 ns edges and drives the row's sel_n and sel
+between vcas and vdd, as the row driver will. Both find the servo's level
+with the channel's own row selected, as the ac testbench does, and then
+hold it, as it holds over a frame.
+
+A scanned row does not sit where the operating point puts it. Selecting a
+row moves M1's drain by 4.6 mV, because M2's drain sits at col (1.5 V) and
+M2b's at dump (0 V) and the cascodes' output resistance is finite. Through
+M1's gate-drain capacitance that moves the floating gate by about 50 uV,
+which is 77 mV at out at tt (75 and 79 mV at slow and fast). A row whose
+gate was held at the operating point while selected keeps the selected
+gate's charge, while every other row keeps an idle gate's, so the two
+testbenches never judge the row that held the operating point. In the
+array the shift is the same for every row, and the servo, which sees their
+average, removes it.
+
+Settling
+~~~~~~~~
+
+The settle testbench scans rows A and B (Xrow1 and Xrow2). The channel's
+own row hands over to row A at 1 us, row A keeps the column for 10 us and
+row B for a frame (50 us), then the two alternate a slot (3.125 us) at a
+time, ten slots with the new row's edge on time, 2 ns late, 2 ns early,
+20 ns late and 20 ns early, in both orders. The inputs are stepped at
+0.2 us by the amount that puts each row's output where the case wants it,
+less the selection's shift, which a short run with row A selected measures
+first (scan_shift_v). The cases put row A at 3.1 V and row B at 0.95 V
+(full), both 50 mV apart near the top (3.05 and 3.1 V) and near the bottom
+(1.0 and 0.95 V). The post script (verlay/measure/settle.py) finds the
+hand-overs from the selects, takes each row's settled output from its
+longest slot and judges every short slot 5 ns before the next edge against
+that case's own step. A step that misses gain times the input step by more
+than 20 % fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - error_pct_full (%)
+     - 8.5
+     - 8.9
+     - 7.3
+   * - error_pct_small_top (%)
+     - 18.6
+     - 25.6
+     - 13.3
+   * - error_pct_small_bottom (%)
+     - 30.9
+     - 44.8
+     - 18.5
+   * - idle_frame_error_pct (%)
+     - 10.0
+     - 14.6
+     - 7.3
+   * - stress_error_pct, 20 ns (%)
+     - 1207
+     - 1406
+     - 1078
+   * - step_v_full (V)
+     - -2.127
+     - -2.121
+     - -2.131
+
+The figures come from `signoff sim signoff/channel.toml settle --schematic
+--corner CORNER --samples 0`. At every corner the worst case is the small
+step near the bottom, handed from B to A with the new row 2 ns early, and
+the row settle (at most 1 %) is missed by far, worst at slow (44.8 %). Two things are behind it. A 2 ns gap or
+overlap puts about 20 fC on the column, which the mirror turns into 0.2 pC
+on ti, and out swings by about 0.2 V. The conveyor's loop, which crosses
+at 0.25 MHz since the pair's tail came down to 0.5 uA (section "Conveyor
+loop"), then takes microseconds to bring the column back, with a slow tail
+that even the on-time hand-overs show (3 to 6 % of a 50 mV step). With the
+first 2 uA tail the full-range case gave 79 % at tt: the pair's slewing
+current, flowing through Cc into the column, cut Mx off, and col came back
+only at the net 0.34 uA that M3 sinks beyond the row, over 5 to 10 us; the
+simulator also stopped in that recovery. The conveyor needs a faster loop
+whose compensation current cannot outrun Mx, which is the sizing step's
+work. The 20 ns cases rail ti, and out has not come back by the end of the
+slot.
+
+.. include:: design_settle_check.rst
+
+Spread of the rows
+~~~~~~~~~~~~~~~~~~
+
+The spread testbench grounds every input and scans all 16 rows once, a slot
+each, and the post script (verlay/measure/spread.py) takes out at the end
+of each slot of rows 1 to 15 and prints their variance about the frame's
+mean. Row 0 held the operating point and is left out. The row vout_spread
+pools the 40 samples' variances at tt, so its figure is the square of the
+pooled sigma, held to (0.1917 V)^2, the range budget's (2.15 V - 1000 x
+1 mV) / 6.
+
+From `signoff sim signoff/channel.toml spread --schematic --corner tt -j 2`
+(40 samples, the configuration's seed), the pooled variance is
+0.02323 V^2, a sigma of 0.152 V, and the samples' own sigmas run from 0.100
+to 0.203 V. With the gain at tt (957 V/V) the signal of a 1 mVpp input
+leaves (2.15 - 0.957) / 2 = 0.597 V on each side of the centre, which is
+3.9 sigma of the spread, against the 3 sigma that the range budget asks
+for. The kit's mismatch formula gave 0.15 to 0.19 V for M1 alone (section
+"Output range"), so M1 sets nearly all of it.
+
+QUARTER_AREA
+
+The ac testbench's 40 samples give gain_sigma, the gain's sigma over its
+mean, of 2.96 % against the stretch row's 2 % (section "Mismatch at tt").
 
 Hand calculations
 -----------------

@@ -41,10 +41,12 @@ The first two steps of the order of work are done: the device layer with
 diff_pair and guard_ring, then cascode_mirror, mim_array and
 pseudo_resistor with their characterisation testbenches. Step 3 has begun.
 The schematics of preamp, bias, conveyor and channel exist (written by
-verlay.blocks from design/channel.toml), and so do the ac, noise and loop
-testbenches, which signoff runs on the schematic at tt, slow and fast. The
-thd, settle, spread, reset and recon testbenches, the sizing study, the
-crossings study and the Monte Carlo target do not exist yet. The table
+verlay.blocks from design/channel.toml), and so do the ac, noise, loop,
+settle and spread testbenches, which signoff runs on the schematic at tt,
+slow and fast, the spread over 40 mismatch samples at tt. The thd, reset
+and recon testbenches, the sizing study and the crossings study do not
+exist yet, and make mc runs more samples but no study has been made with
+it. The table
 under "Step 3 so far" gives the cases that the existing testbenches show.
 For the rest, the last column of the findings names the test or run that
 will cover each, and the step that builds it:
@@ -122,8 +124,10 @@ CORNER --samples 0`.
      - the loop testbench places 16 pre-amplifiers (15 idle on their own
        supply) and 0.4 pF of wire on col, and runs at ti = tref and at ti
        0.28 and 2.43 V (out at 0.95 and 3.1 V at tt), with Mx at 0.33 to
-       0.73 uA. The worst margin is at the top of the range: 64.5, 60.0
-       and 70.3 degrees at tt, slow and fast.
+       0.73 uA. With the conveyor's 0.5 uA tail the worst margin is at the
+       bottom of the range: 100.0, 107.1 and 92.8 degrees at tt, slow and
+       fast (with the first 2 uA tail it was 64.5, 60.0 and 70.3 at the
+       top).
      - row phase_margin met on the schematic
    * - R14
      - tref is 0.4 vdd from an rppd divider. At 3.0 and 3.6 V ti sits at
@@ -132,6 +136,44 @@ CORNER --samples 0`.
        dB.
      - the run outside CI in the channel design notes, section "Supply at
        3.0 and 3.6 V"
+   * - R1
+     - the settle testbench hands the column between two rows at one edge,
+       with 15 more rows on col. The full-range case (out from 3.1 to
+       0.95 V and back) gives 8.5, 8.9 and 7.3 % at the end of the slot at
+       tt, slow and fast. With the
+       conveyor's first 2 uA tail it gave 79 %: the pair's slewing current
+       through Cc cut Mx off and the column recovered over 5 to 10 us,
+       which is the rail of R1 by another route.
+     - row settle missed, listed with what was tried
+   * - R2
+     - selecting a row still moves M1's drain, by 4.6 mV, because M2's drain
+       sits at col (1.5 V) and M2b's at dump (0 V). That moves the floating
+       gate by about 50 uV and out by 77 mV at tt (scan_shift_v). The shift
+       is the same for every row, so the servo, which sees the rows'
+       average, takes it out, and the testbenches measure it and start the
+       scanned rows from an idle gate. The slot after an idle frame gives
+       10 % at tt (idle_frame_error_pct).
+     - printed by the settle testbench; listed as a case
+   * - R6
+     - the inputs are stepped after the operating point and the settled
+       levels come from long slots. The measured steps are -2.127, 0.048
+       and -0.046 V at tt against -2.15, 0.05 and -0.05 V, inside the 20 %
+       that the testbench allows; the post script's tests plant a stuck
+       output and a missing value.
+     - settle testbench and tests/test_measure_settle.py
+   * - R12, S1
+     - each of 40 samples scans 16 mismatched rows once. Row 0 holds the
+       operating point and is left out, so 15 rows a sample (600 rows) give
+       a pooled sigma of 0.152 V against 0.192 V, which puts the range's
+       ends 3.9 sigma from the centre at tt.
+     - row vout_spread met on the schematic (stretch)
+   * - S3
+     - the small-step cases (50 mV near each end, both orders, on time and
+       2 ns late or early) give 18.6 and 30.9 % at tt, and up to 44.8 %
+       at slow. A 2 ns overlap or gap
+       swings out by about 0.2 V, and the conveyor's loop, now crossing at
+       0.25 MHz, does not bring it back within the slot.
+     - row settle missed, listed
    * - R11
      - belongs to the layout step.
      - listed

@@ -2,9 +2,9 @@ The settling figures are checked against RC stand-ins for the channel in
 doc/runs/settle_check.sp, which needs no kit. Two rows share one output,
 each row's level is 2.0 V plus 1000 times its input step, and the output
 follows the new row's level through a single RC from the new row's select
-edge on. The selects follow the settle testbench's timeline: row A's long
-slot to 10 us, row B's frame to 60 us, then ten short slots of 3.125 us
-with the new row nominal, 2 ns late, 2 ns early, 20 ns late and 20 ns early
+edge on. The selects follow the settle testbench's timeline without its
+1 us lead-in on the channel's own row: row A's long slot to 10 us, row B's
+frame to 60 us, then ten short slots of 3.125 us with the new row nominal, 2 ns late, 2 ns early, 20 ns late and 20 ns early
 in both orders. By hand, a slot judged t after its new row's edge keeps
 100 exp(-t / tau) % of the step, less the small part that the slot before
 it left. With tau = 0.6 us and t = 3.116 us (the slot opened 2 ns late and
