@@ -509,6 +509,110 @@ limit, with M0's share 2.25, 2.01 and 2.58 uVrms, M1's 1.77, 1.76 and 1.79
 and M3's 3.80, 3.75 and 3.86. vin_sampled_uvrms grows to 25.6, 23.6 and
 28.1 uVrms.
 
+Distortion
+----------
+
+benches/thd.sp starts from the ac testbench's operating point, with the
+same holds, servo-level search and nodeset, and drives in with a 1 kHz sine
+of 1 mVpp (0.5 mV amplitude) for five periods with a 1 us maximum step. It
+writes out with wrdata, and verlay/measure/thd.py resamples the last four
+periods (1 to 5 ms) onto 4096 evenly spaced points and takes the DFT at
+bin 4 (the fundamental) and bins 8 to 36 (harmonics 2 to 9). thd_pct is
+100 times the root-sum-square of the harmonics over the fundamental, and
+h1_mv is the fundamental's amplitude at out. From `signoff sim
+signoff/channel.toml thd --schematic --corner tt,slow,fast --samples 0`
+(one run takes 36 s, the three corners 76 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - thd_pct (%)
+     - 0.102
+     - 0.165
+     - 0.052
+     - at most 1
+   * - h1_mv (mV)
+     - 477.9
+     - 533.6
+     - 421.0
+     -
+   * - 2nd harmonic, ngspice's fourier (%)
+     - 0.094
+     - 0.158
+     - 0.043
+     -
+   * - 3rd harmonic, ngspice's fourier (%)
+     - 0.038
+     - 0.052
+     - 0.026
+     -
+
+h1_mv over 0.5 mV is 956, 1067 and 842 V/V, within 0.2 % of the ac
+testbench's gain_vv at 1 kHz. The figure is well inside its limit at every corner and
+is largest at slow, where the gain and so the swing at ti are largest.
+
+Three things in the transient need care. With the holds at 1e18 H, or with
+abstol at 1e-16 A, ngspice failed the first time step, so the deck alters
+the holds to 1e9 H (still 6e12 Ohm at 1 kHz) and abstol to 1e-12 A before
+the transient. Second, in the transient M1's gate is held only by the
+inductor's fixed current, and the rounding on that node (100 M1 fingers
+and 64 MIM units) leaves a net current of tens of fA, which the gate's
+14 pF integrates. With the input at 0 V the gate drifted by 1.7 uV/ms,
+2.3 mV/ms at out, and the drift changed size and sign with the step, so it
+is numerical. Its harmonics fall as 1/n, and at tt it read as 0.150 %
+instead of 0.102 %. The script therefore takes out the straight line through
+the means of the first and the last period before the DFT (a whole period's
+mean holds no harmonic). Third, the step moves the figure a little: the same
+testbench with a 0.1 us step (4 minutes a corner) gave 0.104, 0.161 and
+0.058 % after the same drift removal.
+
+The deck also runs ngspice's fourier on out, ti and M1's gate (g), each
+less its drift in the same way. At tt the gate's THD is 0.010 %, ti's
+0.101 % and out's 0.101 %, so the follower adds nothing measurable and the
+distortion arises between the gate and ti. A one-off run of the testbench
+at tt with a 0.1 us step and the drain currents saved (ngspice's ids of an
+M1 finger, Mx, a copy finger, a sink finger and the follower, not committed)
+splits it further:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - 2nd harmonic (%)
+     - 3rd harmonic (%)
+   * - M1 (100 fingers)
+     - 0.160
+     - 0.001
+   * - Mx
+     - 0.162
+     - 0.002
+   * - copy (k = 10)
+     - 0.181
+     - 0.003
+   * - Rt (copy less sink)
+     - 0.099
+     - 0.036
+
+M1's transconductance is the main source. Its gm/ID at the operating point
+is 22 /V, and an exponential law would give (gm/ID) x vg / 4 = 0.19 % at
+0.348 mV on the gate, an upper bound for a device in moderate inversion.
+The mirror adds about a tenth. The sink's output conductance carries about 6 % of
+Rt's signal current as ti swings 0.48 V, and its distortion takes about half
+of the second harmonic away and adds most of the third.
+
+Two comparisons check the figure. doc/runs/thd_check.sp drives a behavioural
+source s + 0.1 s^2 + 0.05 s^3 with s a 1 V sine at 1 kHz, whose harmonics
+from the product identities are 1.0375, 0.05 and 0.0125 V, so THD is
+4.9676 %. With the testbench's 1 us step the script gives 4.9678 % and
+h1_mv 1037.50 on that deck's file, and ngspice's fourier 4.9678 %. On the channel's own runs, ngspice's THD of
+out's last period (200 points) against thd_pct is 0.1014 against 0.1017 %
+at tt, 0.1662 against 0.1646 % at slow and 0.0509 against 0.0521 % at fast.
+
 Conveyor loop
 -------------
 
