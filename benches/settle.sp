@@ -165,7 +165,7 @@ echo "gain_vv = $gain"
 * output, because selection moves M1's drain by a few millivolts and that
 * couples onto the floating gate. A short run with row A selected and no
 * input measures the offset, so that the cases reach the range's ends.
-option reltol=1e-4 abstol=1e-12 itl4=50
+option reltol=1e-4 abstol=1e-12 itl4=50 method=gear
 tran 20n 8u 0 100n
 meas tran scanned_out find v(out) at=7.9u
 let shift_v = scanned_out - $level
@@ -192,7 +192,9 @@ repeat 3
   set step_b = "$&step_b_v"
   alter @vina[pwl] = [ 0 0 0.2u 0 0.21u $step_a ]
   alter @vinb[pwl] = [ 0 0 0.2u 0 0.21u $step_b ]
-  tran 20n 92.25u 0 100n
+  * with steps of up to 100 ns or trapezoidal integration the 20 ns cases
+  * stopped the run now and then with the step too small
+  tran 20n 92.25u 0 20n
   let out_v = v(out)
   let select_a = v(select_a)
   let select_b = v(select_b)

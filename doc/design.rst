@@ -193,7 +193,8 @@ DC levels and the ac testbench
 ------------------------------
 
 From `signoff sim signoff/channel.toml ac --schematic --corner CORNER
---samples 0`, on the schematic:
+--samples 0`, on the schematic; the figures are those of the .ci/run on a
+clean clone of the commit that brought the conveyor's tail to 0.5 uA:
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +225,9 @@ From `signoff sim signoff/channel.toml ac --schematic --corner CORNER
      - 2.293
      - 1.9 to 2.5
    * - col_v (V)
-     - 1.500
-     - 1.500
-     - 1.500
+     - 1.4997
+     - 1.4997
+     - 1.4997
      - 1.49 to 1.51
    * - ti_v (V)
      - 1.320
@@ -249,9 +250,9 @@ From `signoff sim signoff/channel.toml ac --schematic --corner CORNER
      - -301
      - -75 to 75
    * - gate_leak_fa (fA), net current onto M0's gate
-     - -0.54
-     - -0.94
-     - -1.10
+     - -1.04
+     - -0.95
+     - -0.66
      - printed
    * - m0_vsg_v (V), v1 less vreb
      - 0.109
@@ -259,9 +260,9 @@ From `signoff sim signoff/channel.toml ac --schematic --corner CORNER
      - 0.029
      - printed
    * - idd_ua (uA)
-     - 36.24
-     - 35.97
-     - 36.55
+     - 34.71
+     - 34.46
+     - 35.02
      - at most 40
    * - gain_db (dB) at 1 kHz
      - 59.62
@@ -279,9 +280,9 @@ From `signoff sim signoff/channel.toml ac --schematic --corner CORNER
      - 0.196
      - at most 1 (stretch)
    * - f_lp_hz (MHz)
-     - 1.00
-     - 0.87
-     - 1.16
+     - 0.86
+     - 0.76
+     - 0.99
      -
 
 At 70 C (the row highpass_hot, `at = {temp = 70}`), f_hp_hz is 0.168, 0.158
@@ -316,7 +317,8 @@ The transimpedance reference tref is 0.4 vdd from an rppd divider, so that
 out's centre moves with the top of its range (the review's R14). The ac
 testbench at 3.0 and 3.6 V (`signoff sim signoff/channel.toml ac
 --schematic --corner tt,slow,fast --samples 0 --at vdd=3.0,3.6`, run on
-2026-12-23, outside CI) gives:
+2026-12-23, outside CI, with the conveyor's first 2 uA tail, which draws
+1.5 uA more than the present 0.5 uA) gives:
 
 .. list-table::
    :header-rows: 1
@@ -366,9 +368,10 @@ Mismatch at tt
 
 The ac testbench also runs 40 mismatch samples at tt (`signoff sim
 signoff/channel.toml ac --schematic --corner tt -j 2`, the configuration's
-default seed). All 40 found their operating point once the nodeset was
-written again from the present netlist (section "Operating point"). The
-spread over the 40 samples:
+default seed; the figures are those of the same .ci/run as the table
+above). All 40 found their operating point once the nodeset was written
+again from the present netlist (section "Operating point"). The spread over
+the 40 samples:
 
 .. list-table::
    :header-rows: 1
@@ -379,29 +382,29 @@ spread over the 40 samples:
      - Sigma
      - Window
    * - gain_db (dB)
-     - 59.09
-     - 60.16
-     - 0.256
+     - 59.22
+     - 60.28
+     - 0.247
      - 57 to 63
    * - gain_vv, sigma over mean
      -
      -
-     - 2.96 %
+     - 2.85 %
      - at most 2 % (gain_sigma, stretch)
    * - col_v (V)
-     - 1.4904
-     - 1.5052
-     - 0.0037
+     - 1.4930
+     - 1.5061
+     - 0.0032
      - 1.49 to 1.51
    * - vout_dc (V)
-     - 1.983
-     - 1.993
-     - 0.0019
+     - 1.985
+     - 1.990
+     - 0.0014
      - 1.75 to 2.3
    * - trim_offset_v (V)
-     - -0.371
-     - -0.043
-     - 0.075
+     - -0.348
+     - -0.049
+     - 0.072
      - -0.6 to 0.6
    * - servo_residual_fa (fA)
      - -236
@@ -409,27 +412,27 @@ spread over the 40 samples:
      - 111
      - -75 to 75
    * - f_hp_hz (Hz)
-     - 0.124
-     - 0.287
+     - 0.128
+     - 0.281
      - 0.036
      - at most 1 (stretch)
    * - idd_ua (uA)
-     - 35.39
-     - 36.97
-     - 0.39
+     - 34.00
+     - 35.29
+     - 0.35
      - at most 40
 
-Three findings. The gain's spread misses the stretch row gain_sigma (2.96 %
-against 2 %); the gain testbench of the next issue must split it between
-M1's gm, the sink and Rt. The column's level sits 2.7 sigma inside its
-±10 mV window: the conveyor's input pair, whose diff_pair candidate also
-misses its own mismatch row, sets this offset, and about one column in 150
-would leave the window. The trim keeps its gate inside its range with 3.0
-sigma to spare at the worse end (-0.371 V against -0.6 V, 5.5 sigma from
-the nominal value), which is the mismatch run of the servo that the
-review asks for (R13); but the servo's residual current spreads by 111 fA,
-so with mismatch the servo misses its capacity at tt as well, not only at
-fast. The rows judge the nominal run alone, so these three are listed on
+Three findings. The gain's spread misses the stretch row gain_sigma (2.85 %
+against 2 %), and which of M1's gm, the sink and Rt sets it is for the
+sizing step to find. The column's level sits 3.1 sigma inside its ±10 mV
+window: the conveyor's input pair, whose diff_pair candidate also misses
+its own mismatch row, sets this offset, and about one column in 500 would
+leave the window. The trim keeps its gate inside its range with 3.5 sigma
+to spare at the worse end (-0.348 V against -0.6 V, 5.8 sigma from the
+nominal value), which is the mismatch run of the servo that the review asks
+for (R13); but the servo's residual current spreads by 111 fA, so with
+mismatch the servo misses its capacity at tt as well, not only at fast. The
+rows judge the nominal run alone, so these three are listed on
 signoff/pending.
 
 Output range
@@ -453,7 +456,7 @@ Noise
 -----
 
 From `signoff sim signoff/channel.toml noise --schematic --corner CORNER
---samples 0`. The shares are each device group's part of vin_uvrms, read
+--samples 0`, the figures of the same .ci/run as the ac table. The shares are each device group's part of vin_uvrms, read
 from ngspice's integrated noise by verlay/measure/noise.py.
 
 .. list-table::
@@ -485,9 +488,9 @@ from ngspice's integrated noise by verlay/measure/noise.py.
      - 3.33
      -
    * - vin_sampled_uvrms, 10 Hz to 10 MHz over the midband gain
-     - 21.5
-     - 19.7
-     - 23.6
+     - 19.4
+     - 18.0
+     - 21.2
      - at most 10 (stretch)
 
 M3 is the largest share. Its gate line comes from a plain diode of two
@@ -496,18 +499,20 @@ first version fed M3's reference through a PMOS mirror from the pb line,
 and that gave 17.8 uVrms at tt, almost all of it the 4/2 PMOS diodes'
 flicker noise multiplied into the column. vin_sampled_uvrms misses its
 stretch row. The transimpedance node's own pole sits near 0.5 MHz with Cti,
-but the output's 3 dB point (f_lp_hz) lands at 0.87 to 1.16 MHz because the
+but the output's 3 dB point (f_lp_hz) lands at 0.76 to 0.99 MHz because the
 conveyor's compensation zero lifts the response above the node's pole, and
 the folded noise is the white noise of M1, M3 and Mx over that band. With
 Cti and the first compensation (Rc 153 kOhm, Cc 1 pF) the figure was 15.9
-to 18.6 uVrms, and without Cti about 30 uVrms.
+to 18.6 uVrms, without Cti about 30 uVrms, and with the conveyor's first
+2 uA tail 21.5, 19.7 and 23.6 uVrms.
 
 At 70 C (`signoff sim signoff/channel.toml noise --schematic --corner
 tt,slow,fast --samples 0 --at temp=70`, run on 2026-12-23, outside CI)
 vin_uvrms is 5.00, 4.85 and 5.23 uVrms at tt, slow and fast, still half the
 limit, with M0's share 2.25, 2.01 and 2.58 uVrms, M1's 1.77, 1.76 and 1.79
 and M3's 3.80, 3.75 and 3.86. vin_sampled_uvrms grows to 25.6, 23.6 and
-28.1 uVrms.
+28.1 uVrms. That run was made with the conveyor's first 2 uA tail, which
+does not enter vin_uvrms's band.
 
 Distortion
 ----------
@@ -521,7 +526,10 @@ bin 4 (the fundamental) and bins 8 to 36 (harmonics 2 to 9). thd_pct is
 100 times the root-sum-square of the harmonics over the fundamental, and
 h1_mv is the fundamental's amplitude at out. From `signoff sim
 signoff/channel.toml thd --schematic --corner tt,slow,fast --samples 0`
-(one run takes 36 s, the three corners 76 s):
+(one run takes 36 s, the three corners 76 s). thd_pct and h1_mv are from
+the present design, with the conveyor's 0.5 uA tail; the fourier tables
+and the breakdown below were made with its first 2 uA tail, whose thd_pct
+read 0.102, 0.165 and 0.052 %:
 
 .. list-table::
    :header-rows: 1
@@ -532,8 +540,8 @@ signoff/channel.toml thd --schematic --corner tt,slow,fast --samples 0`
      - fast
      - Limit
    * - thd_pct (%)
-     - 0.102
-     - 0.165
+     - 0.101
+     - 0.164
      - 0.052
      - at most 1
    * - h1_mv (mV)
@@ -739,32 +747,37 @@ than 20 % fails the run.
    * - error_pct_full (%)
      - 8.5
      - 8.9
-     - 7.3
+     - 7.4
    * - error_pct_small_top (%)
-     - 18.6
-     - 25.6
-     - 13.3
-   * - error_pct_small_bottom (%)
-     - 30.9
-     - 44.8
      - 18.5
+     - 25.3
+     - 13.1
+   * - error_pct_small_bottom (%)
+     - 31.5
+     - 45.8
+     - 19.0
    * - idle_frame_error_pct (%)
      - 10.0
-     - 14.6
-     - 7.3
+     - 14.1
+     - 7.4
    * - stress_error_pct, 20 ns (%)
-     - 1207
-     - 1406
-     - 1078
+     - 1213
+     - 1408
+     - 1077
    * - step_v_full (V)
      - -2.127
      - -2.121
      - -2.131
 
 The figures come from `signoff sim signoff/channel.toml settle --schematic
---corner CORNER --samples 0`. At every corner the worst case is the small
+--corner tt,slow,fast --samples 0 -j 3` (10.5 minutes on three cores). The
+transients use Gear integration and steps of at most 20 ns, because with
+100 ns steps, or with trapezoidal integration, the 20 ns cases now and then
+stopped a run with its time step too small; the same run with trapezoidal
+integration and 20 ns steps agreed within 2 % of each figure. At every corner the worst case is the small
 step near the bottom, handed from B to A with the new row 2 ns early, and
-the row settle (at most 1 %) is missed by far, worst at slow (44.8 %). Two things are behind it. A 2 ns gap or
+the row settle (at most 1 %) is missed by far, worst at slow (45.8 %).
+Two things are behind it. A 2 ns gap or
 overlap puts about 20 fC on the column, which the mirror turns into 0.2 pC
 on ti, and out swings by about 0.2 V. The conveyor's loop, which crosses
 at 0.25 MHz since the pair's tail came down to 0.5 uA (section "Conveyor
@@ -792,18 +805,29 @@ pooled sigma, held to (0.1917 V)^2, the range budget's (2.15 V - 1000 x
 1 mV) / 6.
 
 From `signoff sim signoff/channel.toml spread --schematic --corner tt -j 2`
-(40 samples, the configuration's seed), the pooled variance is
-0.02323 V^2, a sigma of 0.152 V, and the samples' own sigmas run from 0.100
-to 0.203 V. With the gain at tt (957 V/V) the signal of a 1 mVpp input
+(40 samples, the configuration's seed; the figures are those of the .ci/run
+named in section "DC levels and the ac testbench"), the pooled variance is
+0.02514 V^2, a sigma of 0.159 V, and the samples' own sigmas run from 0.086
+to 0.227 V. With the gain at tt (957 V/V) the signal of a 1 mVpp input
 leaves (2.15 - 0.957) / 2 = 0.597 V on each side of the centre, which is
-3.9 sigma of the spread, against the 3 sigma that the range budget asks
+3.8 sigma of the spread, against the 3 sigma that the range budget asks
 for. The kit's mismatch formula gave 0.15 to 0.19 V for M1 alone (section
 "Output range"), so M1 sets nearly all of it.
 
-QUARTER_AREA
+The planted fault tests/faults/input_area_quarter.patch draws M1's fingers
+(and the replica's, so that the column's current still matches M3) at 5/1
+in place of 10/2 um, a quarter of the area. Applied to a copy of the
+project, with the nodeset written again for it, `signoff sim
+signoff/channel.toml spread --schematic --corner tt --samples 10 -j 2`
+(run once on 2026-12-23, outside CI, 10 of the 40 samples to save time)
+gives a pooled variance of 0.0996 V^2, a sigma of 0.316 V, twice the
+0.159 V above, as M1's threshold sigma doubles. Its worst row sits at
+0.80 V, below the range. The ac testbench of the same copy gives 61.8 dB at
+tt. The row vout_spread catches the fault, but it is a stretch row and
+gates nothing, so the fault is not in CI yet.
 
 The ac testbench's 40 samples give gain_sigma, the gain's sigma over its
-mean, of 2.96 % against the stretch row's 2 % (section "Mismatch at tt").
+mean, of 2.85 % against the stretch row's 2 % (section "Mismatch at tt").
 
 Hand calculations
 -----------------
@@ -860,3 +884,13 @@ channel's 446 s. The loop testbench is three quarters of the channel's
 time, since it places 16 rows and runs six AC sweeps with their operating
 point searches. The thd, settle, spread, reset and recon testbenches and
 the four planted faults are not in this figure.
+
+The next clean-clone .ci/run, with the settle and spread testbenches added
+(settle still with 100 ns steps, no thd), took 38.8 minutes on two cores,
+the channel's sign-off 2185 s. From the run folders' file times, the 40
+spread samples took 2615 core-seconds (65 s each, four operating points of
+16 rows and a 50 us transient), settle 869 at three corners, loop 618, the
+ac runs 222 and noise 35. Settle with 20 ns steps takes about 630
+core-seconds a corner and thd about 35, so the whole run should come near
+50 minutes, which leaves no room for the four planted faults; the budget is
+on signoff/pending (verlay:study:ci_budget).

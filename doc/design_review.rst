@@ -115,7 +115,7 @@ CORNER --samples 0`.
      - the trim steers 0 to 1.5 uA into the column, 7 % of M3 either way,
        and the gate sits inside its range at the three corners. Over the
        ac testbench's 40 mismatch samples at tt the gate stays between
-       -0.371 and -0.043 V (sigma 0.075 V), 3.0 sigma inside the range at
+       -0.348 and -0.049 V (sigma 0.072 V), 3.5 sigma inside the range at
        the worse end. The servo's residual current (R3) is the open part:
        -301 fA at fast, and a spread of 111 fA sigma over the samples at tt.
      - row trim_use met; the mismatch run in the channel design notes,
@@ -139,7 +139,7 @@ CORNER --samples 0`.
    * - R1
      - the settle testbench hands the column between two rows at one edge,
        with 15 more rows on col. The full-range case (out from 3.1 to
-       0.95 V and back) gives 8.5, 8.9 and 7.3 % at the end of the slot at
+       0.95 V and back) gives 8.5, 8.9 and 7.4 % at the end of the slot at
        tt, slow and fast. With the
        conveyor's first 2 uA tail it gave 79 %: the pair's slewing current
        through Cc cut Mx off and the column recovered over 5 to 10 us,
@@ -164,12 +164,12 @@ CORNER --samples 0`.
    * - R12, S1
      - each of 40 samples scans 16 mismatched rows once. Row 0 holds the
        operating point and is left out, so 15 rows a sample (600 rows) give
-       a pooled sigma of 0.152 V against 0.192 V, which puts the range's
-       ends 3.9 sigma from the centre at tt.
+       a pooled sigma of 0.159 V against 0.192 V, which puts the range's
+       ends 3.8 sigma from the centre at tt.
      - row vout_spread met on the schematic (stretch)
    * - S3
      - the small-step cases (50 mV near each end, both orders, on time and
-       2 ns late or early) give 18.6 and 30.9 % at tt, and up to 44.8 %
+       2 ns late or early) give 18.5 and 31.5 % at tt, and up to 45.8 %
        at slow. A 2 ns overlap or gap
        swings out by about 0.2 V, and the conveyor's loop, now crossing at
        0.25 MHz, does not bring it back within the slot.
