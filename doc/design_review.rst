@@ -42,8 +42,8 @@ diff_pair and guard_ring, then cascode_mirror, mim_array and
 pseudo_resistor with their characterisation testbenches. Step 3 has begun.
 The schematics of preamp, bias, conveyor and channel exist (written by
 verlay.blocks from design/channel.toml), and so do the ac, noise, loop,
-settle and spread testbenches, which signoff runs on the schematic at tt,
-slow and fast, the spread over 40 mismatch samples at tt. The thd, reset
+thd, settle and spread testbenches, which signoff runs on the schematic at
+tt, slow and fast, the spread over 40 mismatch samples at tt. The reset
 and recon testbenches, the sizing study and the crossings study do not
 exist yet, and make mc runs more samples but no study has been made with
 it. The table
@@ -174,6 +174,12 @@ CORNER --samples 0`.
        swings out by about 0.2 V, and the conveyor's loop, now crossing at
        0.25 MHz, does not bring it back within the slot.
      - row settle missed, listed
+   * - R3, R4
+     - the thd testbench drives 1 mVpp at 1 kHz for five periods at tt,
+       slow and fast: thd_pct 0.101, 0.164 and 0.052 % against 1 %, largest
+       at slow, where the gain is largest. The crossings and mismatch runs
+       of thd are not made yet.
+     - row thd met on the schematic
    * - R11
      - belongs to the layout step.
      - listed
@@ -205,8 +211,8 @@ Findings
        sized for the worst step over the declared range (11 uA), and the
        supply budget becomes 32.5 uA.
      - settle testbench, hand-over in both orders with nominal edges and
-       with the new row 20 ns late and 20 ns early. Not built yet, it comes
-       with the channel schematics and testbenches (step 3).
+       with the new row 20 ns late and 20 ns early. Built in step 3 (see
+       "Step 3 so far"); the row settle is missed on the schematic.
    * - R2. Selecting a row kicks M1's floating gate
      - With M2 off, M1's drain sits at vdd and falls about 0.4 V at
        selection. Through about 40 fF of gate-drain overlap, plus channel
@@ -218,7 +224,8 @@ Findings
      - The current steering of R1 keeps M1's drain and current constant,
        so no charge moves onto the gate while rows are scanned.
      - settle and recon testbenches with scanned rows starting from idle
-       rows, and a slot that follows an idle frame. Not built yet, step 3.
+       rows, and a slot that follows an idle frame. The settle testbench
+       is built (step 3, see "Step 3 so far"); recon is not yet.
    * - R3. DC errors of the column current are multiplied by about 8 MOhm
      - A 1 Vpp output is only ±62 nA at Mx. The replica's source-drain
        voltage (0.75 V) against M1's (0.4 V) alone gives 0.35 to 1 % of
@@ -236,9 +243,9 @@ Findings
        for it (see S1). The revision widens the trim to ±5 % (R13) and
        takes the reference from vdd (R14).
      - spread.vout_sigma_v over 40 mismatch samples (R12), and ac, thd and
-       settle at all three corners. Not built yet, step 3. The mirrors'
-       share of the trim is held by the cascode_mirror rows (step 2, see
-       R13).
+       settle at all three corners, built in step 3 (the spread row holds
+       the pooled variance, vout_spread). The mirrors' share of the trim is
+       held by the cascode_mirror rows (step 2, see R13).
    * - R4. The output has no room at the bottom
      - out sits one follower VGS (about 0.8 V with body effect) below the
        transimpedance node. With the node at 1.6 V, out rests at 0.78 V at
@@ -266,7 +273,7 @@ Findings
        1000/2 as 100 fingers (gm1 = 220 uS, Cgg = 3.8 pF, a_in = 0.69,
        a_sf = 1.0, k·Rt about 6.6 MOhm).
      - ac at three corners, and the gain worked out in the design notes
-       compared with the schematic's ac result. Not built yet, step 3.
+       compared with the schematic's ac result. Built in step 3.
    * - R6. The settle inputs never reached the gate
      - Quasi-static ±0.5 mV sources at in are blocked by Cin at the
        operating point, so both rows settle to the same level. The error
@@ -279,7 +286,7 @@ Findings
        within 20 % of the expected one or a value is missing or not
        finite. The settled value comes from a run with a long slot.
      - settle testbench, and a unit test of its measurement with a planted
-       stuck output and a missing value. Not built yet, step 3.
+       stuck output and a missing value. Built in step 3.
    * - R7. The loop testbench left out the column wire
      - The real column is 3.2 mm of Metal2 or Metal3 (0.3 to 0.5 pF) that
        no extracted cell contained. The second pole drops from about 4 MHz
@@ -290,9 +297,9 @@ Findings
        settle and recon testbenches place 16 extracted tiles. Rc and Cc
        are chosen with that load at the lowest Mx current of any corner.
      - loop at three corners on extracted tiles, and the pole and zero
-       table of the sizing notes. Not built yet. The loop testbench comes
-       in step 3, the table with sizing (step 4) and the extracted tiles
-       with the cell layouts (step 5).
+       table of the sizing notes. The loop testbench and a first pole and
+       zero table are built (step 3, channel design notes); the sizing
+       study's table (step 4) and the extracted tiles (step 5) are not.
    * - R8. Reset release and a pseudo-resistor that is fully off
      - With vre at vdd in readout, M0 has a VSG of about -0.75 V and is
        off, so nothing removes charge from the gate. f_hp_hz then reports
@@ -306,7 +313,8 @@ Findings
        the gate. The revision makes vreb with a current-biased replica of
        M0 (see S2).
      - reset testbench (pedestal_v, recovery_ms), and the ac testbench
-       with gmin well below M0's conductance. Not built yet, step 3. The
+       with gmin well below M0's conductance. The ac testbench is built
+       (step 3); the reset testbench is not yet. The
        pseudo_resistor testbench (step 2) sets the gate with a replica at
        0.5 pA and reads 80 to 104 GOhm for the minimum pair (0.13 to 0.17 Hz
        on 12 pF), 22,500 times or more below its off floor, and shows that
@@ -339,7 +347,9 @@ Findings
      - The budget now counts both, and one whole channel evaluation is
        timed on two cores as soon as the benches exist.
      - timing table in the design notes, measured when the benches exist
-       and after each change to them. Not built yet, step 3.
+       and after each change to them. Measured for the ac, noise and loop
+       testbenches and for a run with settle and spread (channel design
+       notes, "Evaluation time"); reset and recon are not built.
    * - S1. The output stage cannot hold 1 Vpp plus the row offsets
      - The declared top of 2.2 V is 1.0 V above out's 1.2 V, so the node
        would have to reach 3.25 V, but the mirror stops at 2.7 V (out about
@@ -356,8 +366,9 @@ Findings
        row.
      - the project's row spread.vout_sigma_v, at most (range - A × 1 mV)
        / 6, over 40 samples of 16 scanned rows, and thd at every corner and
-       crossing. Not built yet, step 3, with more samples from the Monte
-       Carlo target (step 7).
+       crossing. The spread row (pooled, vout_spread) and thd at the three
+       corners are built in step 3; the crossings and the Monte Carlo
+       study (step 7) are not.
    * - S2. The crossings run only ac, which misses clipping at 3.0 V and
        M0's noise at 70 C
      - At 3.0 V the mirror's compliance falls to 2.4 V, and a centred
@@ -438,7 +449,7 @@ Findings
        short transient, and the row takes the sigma of their settled
        outputs about the sample's mean (spread.vout_sigma_v).
      - the spread testbench over 40 samples, with its limit from the range
-       budget. Not built yet, step 3.
+       budget. Built in step 3.
    * - R13. The trim range left out the replica's own mismatch
      - A 100/2 M1 replica at 1:10 has a threshold sigma of 0.32 mV, which
        moves all 16 M1 together by 0.7 % (1 sigma). With the systematic
@@ -475,7 +486,7 @@ Findings
        node at each end of its range, and pm_deg is the worst of the three.
        Rc and Cc are sized at the lowest Mx current.
      - the loop testbench's three operating points at tt, slow and fast.
-       Not built yet, step 3.
+       Built in step 3.
 
 Notes on the second review
 --------------------------
