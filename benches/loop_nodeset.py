@@ -23,16 +23,27 @@ def rename(name):
     return name[len("xdut."):] if name.startswith("xdut.") else name
 
 
-def main():
-    lines = []
-    for number, text in enumerate(SOURCE.read_text().splitlines(), start=1):
+def guesses(path):
+    """(node, value) of every .nodeset line of path; None, with a message, at the first other line."""
+    found = []
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
         if not text.strip() or text.startswith("*"):
             continue
         match = LINE.match(text)
         if not match:
-            print(f"error: {SOURCE}:{number}: not a .nodeset line", file=sys.stderr)
-            return 1
-        name, value = rename(match.group(1)), match.group(2)
+            print(f"error: {path}:{number}: not a .nodeset line", file=sys.stderr)
+            return None
+        found.append(match.groups())
+    return found
+
+
+def main():
+    found = guesses(SOURCE)
+    if found is None:
+        return 1
+    lines = []
+    for node, value in found:
+        name = rename(node)
         lines.append(f".nodeset v({name})={value}")
         if name.startswith("xrow0."):
             lines += [f".nodeset v(xidle{row}.{name[6:]})={value}" for row in range(1, IDLE_ROWS + 1)]

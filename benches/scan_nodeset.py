@@ -4,27 +4,23 @@ The settle and spread testbenches place rows Xrow1 to Xrow15 on the channel's
 column beside its own row, and each takes the guesses of the channel's row.
 """
 
-import re
 import sys
 from pathlib import Path
+
+from loop_nodeset import guesses
 
 SOURCE = Path(__file__).with_name("channel.nodeset")
 TARGET = Path(__file__).with_name("scan.nodeset")
 ROWS = 15
 ROW = "xdut.xp."
-LINE = re.compile(r"^\.nodeset v\((\S+)\)=(\S+|\{[^{}]+\})$")
 
 
 def main():
+    found = guesses(SOURCE)
+    if found is None:
+        return 1
     lines = []
-    for number, text in enumerate(SOURCE.read_text().splitlines(), start=1):
-        if not text.strip() or text.startswith("*"):
-            continue
-        match = LINE.match(text)
-        if not match:
-            print(f"error: {SOURCE}:{number}: not a .nodeset line", file=sys.stderr)
-            return 1
-        name, value = match.groups()
+    for name, value in found:
         if name.startswith(ROW):
             lines += [f".nodeset v(xrow{row}.{name[len(ROW):]})={value}" for row in range(1, ROWS + 1)]
     if not lines:
