@@ -3,6 +3,7 @@
 # make images renders the datasheet pictures of doc/primitives.rst
 # make mc SAMPLES=N runs N mismatch samples of the ac and spread testbenches at tt
 # make nodeset writes the testbenches' nodeset files again from the ac testbench at 3.0, 3.3 and 3.6 V
+# make long   runs signoff/channel_long.toml (20 ns stress cases, the full-length recon and its noise check) and draws doc/images/recon.png
 
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -18,7 +19,7 @@ BLOCKS := preamp bias conveyor channel
 BLOCK_SPICE := $(BLOCKS:%=build/spice/%.spice)
 IMAGES := diff_pair_p_w4_l2_f4_d2 guard_ring_both_30x30 cascode_mirror_n_w2_l15_2to2 mim_array_u5_r2_c2_d pseudo_resistor_w0p3_l0p45_s2
 
-.PHONY: all build signoff test unit images nodeset mc clean
+.PHONY: all build signoff test unit images nodeset mc long clean
 
 all: signoff
 
@@ -65,6 +66,18 @@ nodeset: $(BLOCK_SPICE)
 	python3 benches/nodeset.py $(subst %,3.3,$(NODESET_OP)) --low $(subst %,3.0,$(NODESET_OP)) --high $(subst %,3.6,$(NODESET_OP)) -o benches/channel.nodeset
 	python3 benches/loop_nodeset.py
 	python3 benches/scan_nodeset.py
+
+# The noise run's density is the one set in signoff/channel_long.toml, the
+# noise testbench's input density at 100 kHz at tt.
+LONG := build/signoff/channel_long/spec
+NOISE_DENSITY := 19.87e-9
+long: $(BLOCK_SPICE) | $(VENV)/ready
+	$(VENV)/bin/pip install --quiet -e '.[plot]'
+	signoff run signoff/channel_long.toml
+	bandwidth=$$(python3 -m verlay.measure.noise $(LONG)/noise/tt | sed -n 's/^noise_bw_hz = //p') && \
+	python3 -m verlay.measure.recon_noise $(LONG)/recon/tt_*noise_density* $(LONG)/recon/tt_frames_20* \
+		--density $(NOISE_DENSITY) --bandwidth "$$bandwidth"
+	$(PY) doc/runs/plot_recon.py $(LONG)/recon/tt_frames_20*/recon_samples.txt doc/images/recon.png
 
 clean:
 	rm -rf build

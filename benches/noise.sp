@@ -89,5 +89,13 @@ set gain = "$&gain_vv"
 noise v(out) vin dec 20 10 10meg
 let sampled = 1e6 * onoise_total / $gain
 echo "vin_sampled_uvrms = $&sampled"
+
+* wide spectrum for the post script, with the gain at 1 kHz as a column
+* The spectrum plot is the one noise made just before the integrated plot.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+let gain_vv = onoise_spectrum * 0 + $gain
+wrdata noise_wide.txt onoise_spectrum inoise_spectrum gain_vv
 .endc
 .end

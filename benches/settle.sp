@@ -12,6 +12,9 @@ Channel settle testbench: two rows handed over on a column of 16, 15 pF at out
 .param scan = {lead + long + frame}
 .param late = 2n
 .param stress = 20n
+.param stress_cases = 0
+.csparam stop_time = {stress_cases > 0 ? scan + 10 * slot : scan + 6 * slot}
+.csparam max_step = {stress_cases > 0 ? 20n : 100n}
 
 Vdd vdd 0 {vdd}
 Vrows vdd_rows 0 {vdd}
@@ -28,8 +31,10 @@ Vinb in_b 0 dc 0 pwl(0 0 0.2u 0 0.21u 0)
 * its gate was held with the row selected and the scanned rows' gates hold
 * the charge of an idle row. Row A keeps the column for a long slot, row B
 * for a frame, then they alternate a slot each with the new row's edge on
-* time, 2 ns late, 2 ns early, 20 ns late and 20 ns early, in both orders.
+* time, 2 ns late and 2 ns early, in both orders. With stress_cases = 1
+* (the long configuration) 20 ns late and 20 ns early follow.
 Vsc select_c 0 pwl(0 1 {lead-edge/2} 1 {lead+edge/2} 0)
+.if (stress_cases > 0)
 Vsa select_a 0 pwl(
 + 0 0 {lead-edge/2} 0 {lead+edge/2} 1
 + {lead+long-edge/2} 1 {lead+long+edge/2} 0
@@ -55,6 +60,25 @@ Vsb select_b 0 pwl(
 + {scan+7*slot+stress-edge/2} 0 {scan+7*slot+stress+edge/2} 1
 + {scan+8*slot-edge/2} 1 {scan+8*slot+edge/2} 0
 + {scan+9*slot-stress-edge/2} 0 {scan+9*slot-stress+edge/2} 1)
+.else
+Vsa select_a 0 pwl(
++ 0 0 {lead-edge/2} 0 {lead+edge/2} 1
++ {lead+long-edge/2} 1 {lead+long+edge/2} 0
++ {scan-edge/2} 0 {scan+edge/2} 1
++ {scan+slot-edge/2} 1 {scan+slot+edge/2} 0
++ {scan+2*slot+late-edge/2} 0 {scan+2*slot+late+edge/2} 1
++ {scan+3*slot-edge/2} 1 {scan+3*slot+edge/2} 0
++ {scan+4*slot-late-edge/2} 0 {scan+4*slot-late+edge/2} 1
++ {scan+5*slot-edge/2} 1 {scan+5*slot+edge/2} 0)
+Vsb select_b 0 pwl(
++ 0 0 {lead+long-edge/2} 0 {lead+long+edge/2} 1
++ {scan-edge/2} 1 {scan+edge/2} 0
++ {scan+slot-edge/2} 0 {scan+slot+edge/2} 1
++ {scan+2*slot-edge/2} 1 {scan+2*slot+edge/2} 0
++ {scan+3*slot+late-edge/2} 0 {scan+3*slot+late+edge/2} 1
++ {scan+4*slot-edge/2} 1 {scan+4*slot+edge/2} 0
++ {scan+5*slot-late-edge/2} 0 {scan+5*slot-late+edge/2} 1)
+.endif
 Bselnc sel_nc 0 v = v(vcas) + (v(vdd) - v(vcas)) * (1 - v(select_c))
 Bselc sel_c 0 v = v(vcas) + (v(vdd) - v(vcas)) * v(select_c)
 Bselna sel_na 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * (1 - v(select_a))
@@ -192,9 +216,9 @@ repeat 3
   set step_b = "$&step_b_v"
   alter @vina[pwl] = [ 0 0 0.2u 0 0.21u $step_a ]
   alter @vinb[pwl] = [ 0 0 0.2u 0 0.21u $step_b ]
-  * with steps of up to 100 ns or trapezoidal integration the 20 ns cases
-  * stopped the run now and then with the step too small
-  tran 20n 92.25u 0 20n
+  * The 20 ns cases run with 20 ns steps: with steps of up to 100 ns or
+  * trapezoidal integration they stopped the run now and then.
+  tran 20n $&const.stop_time 0 $&const.max_step
   let out_v = v(out)
   let select_a = v(select_a)
   let select_b = v(select_b)

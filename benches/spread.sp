@@ -1,7 +1,6 @@
 Channel spread testbench: 16 mismatched rows scanned once, their settled outputs
 * Row 0 is the channel's own row, rows 1 to 15 sit on col with a supply of
-* their own, every input is grounded, and the column wire adds 0.4 pF. The
-* servo is found with row 0 selected and then held, as it is over one frame.
+* their own, every input is grounded, and the column wire adds 0.4 pF.
 
 .param edge = 1n
 .param slot = 3.125u
@@ -124,53 +123,17 @@ Lti ti_hold xdut.ti 1e8
 .options rshunt=1e12
 
 .control
-setplot const
-let error = 0
-* servo level: secant steps below vdd that null the current holding ti at tref
-set t0 = -1.21
-set t1 = -1.20
-alter vservo dc = $t0
-op
-let error = 1e9 * i(lti)
-set e0 = "$&error"
-repeat 8
-  echo "search at $t1 V"
-  alter vservo dc = $t1
-  let error = 1e30
-  op
-  let error = 1e9 * i(lti)
-  if error gt 1e29
-    let shifted = $t1 + 3e-4
-    set t1 = "$&shifted"
-    echo "search again at $t1 V"
-    alter vservo dc = $t1
-    op
-    let error = 1e9 * i(lti)
-  end
-  set e1 = "$&error"
-  if abs(error) lt 0.2
-    break
-  end
-  let next = $t1 - $e1 * ($t1 - $t0) / ($e1 - $e0 + 1e-12)
-  let high = $t1 + 0.05
-  let low = $t1 - 0.05
-  let next = (next gt high) * high + (next lt low) * low + (next le high) * (next ge low) * next
-  if abs(next - $t1) lt 2e-4
-    break
-  end
-  set t0 = $t1
-  set e0 = $e1
-  set t1 = "$&next"
-end
-alter vservo dc = $t1
-
+* One operating point a sample, taken by the transient itself. The servo's
+* output stays at its nominal level, and the current that the hold of ti
+* carries stands in for the servo's correction over the frame, which the
+* rows share.
 * one frame, each row selected for a slot
 * The transient cannot run at the operating point's femtoampere tolerances,
 * so they are eased for it.
 option reltol=1e-3 abstol=1e-12 itl4=50 method=gear
 set wr_singlescale
 set wr_vecnames
-tran 20n 50u 0 100n
+tran 20n 50u 0 300n
 let out_v = v(out)
 let slot_s = out_v * 0 + 3.125u
 let rows = out_v * 0 + 16

@@ -701,12 +701,14 @@ the testbench sweeps from 10 kHz.
 Scanning
 --------
 
-Two testbenches scan rows on a column of 16, with 0.4 pF of wire on col and
+Three testbenches scan rows on a column of 16, with 0.4 pF of wire on col and
 the 15 extra rows on a supply of their own. Each row's select runs from 0
 (idle) to 1 (selected) with 1 ns edges and drives the row's sel_n and sel
-between vcas and vdd, as the row driver will. Both find the servo's level
-with the channel's own row selected, as the ac testbench does, and then
-hold it, as it holds over a frame.
+between vcas and vdd, as the row driver will. Settle and recon find the
+servo's level with the channel's own row selected, as the ac testbench
+does, and then hold it, as it holds over a frame. Spread takes its one
+operating point at the nominal level and lets the hold of ti make up the
+rest (section "Spread of the rows").
 
 A scanned row does not sit where the operating point puts it. Selecting a
 row moves M1's drain by 4.6 mV, because M2's drain sits at col (1.5 V) and
@@ -725,8 +727,10 @@ Settling
 The settle testbench scans rows A and B (Xrow1 and Xrow2). The channel's
 own row hands over to row A at 1 us, row A keeps the column for 10 us and
 row B for a frame (50 us), then the two alternate a slot (3.125 us) at a
-time, ten slots with the new row's edge on time, 2 ns late, 2 ns early,
-20 ns late and 20 ns early, in both orders. The inputs are stepped at
+time, six slots with the new row's edge on time, 2 ns late and 2 ns early,
+in both orders. With stress_cases = 1, which signoff/channel_long.toml sets
+(make long, not CI), four more slots follow with the edge 20 ns late and
+20 ns early. The inputs are stepped at
 0.2 us by the amount that puts each row's output where the case wants it,
 less the selection's shift, which a short run with row A selected measures
 first (scan_shift_v). The cases put row A at 3.1 V and row B at 0.95 V
@@ -770,11 +774,22 @@ than 20 % fails the run.
      - -2.131
 
 The figures come from `signoff sim signoff/channel.toml settle --schematic
---corner tt,slow,fast --samples 0 -j 3` (10.5 minutes on three cores). The
-transients use Gear integration and steps of at most 20 ns, because with
-100 ns steps, or with trapezoidal integration, the 20 ns cases now and then
-stopped a run with its time step too small; the same run with trapezoidal
-integration and 20 ns steps agreed within 2 % of each figure. At every corner the worst case is the small
+--corner tt,slow,fast --samples 0 -j 3` with all ten slots and 20 ns steps
+(10.5 minutes on three cores), before the stress cases moved. The
+transients use Gear integration. The 20 ns cases need steps of at most
+20 ns, because with 100 ns steps, or with trapezoidal integration, they now
+and then stopped a run with its time step too small; the same run with
+trapezoidal integration and 20 ns steps agreed within 2 % of each figure.
+Without them the testbench runs with 100 ns steps in 5 minutes a corner,
+and at tt it gives 31.75 % (small_bottom), 18.17 % (small_top), 8.42 %
+(full) and 9.68 % (idle frame) against 31.5, 18.5, 8.5 and 10.0 % above.
+The worst case gives 45.77 % at slow and 18.78 % at fast against 45.8 and
+19.0 %
+(`signoff sim signoff/channel.toml settle --schematic --corner
+tt,slow,fast --samples 0 -j 3`, run on 2026-12-23 at the commit that moved
+the stress cases). The settle row is missed by far either way, and the
+question of how fine the step must be for a figure near 1 % is left to the
+testbench's next revision. At every corner the worst case is the small
 step near the bottom, handed from B to A with the new row 2 ns early, and
 the row settle (at most 1 %) is missed by far, worst at slow (45.8 %).
 Two things are behind it. A 2 ns gap or
@@ -814,6 +829,20 @@ leaves (2.15 - 0.957) / 2 = 0.597 V on each side of the centre, which is
 for. The kit's mismatch formula gave 0.15 to 0.19 V for M1 alone (section
 "Output range"), so M1 sets nearly all of it.
 
+The figures above were made with four operating points a sample, in which
+the servo's level was searched, and 100 ns steps (65 s a sample). The
+testbench now takes the transient's own operating point with the servo's
+output held at its nominal level, so the hold of ti carries whatever the
+sample's servo would have added. That current is common to the 16 rows and
+lasts the frame, as the servo's correction does. The transient's steps are
+now at most 300 ns, and a sample takes about 29 s. Over the first four
+samples at tt (`signoff sim signoff/channel.toml spread --schematic
+--corner tt --samples 4`, run on 2026-12-23 outside CI) the pooled variance
+is 0.027619 V^2 with the search and 300 ns steps, 0.027550 V^2 with one
+operating point and 300 ns steps, and 0.027824 V^2 with one operating
+point and 100 ns steps. One operating point moves the figure by 0.25 % and
+the longer step by 1.0 %, far inside the row's margin.
+
 The planted fault tests/faults/input_area_quarter.patch draws M1's fingers
 (and the replica's, so that the column's current still matches M3) at 5/1
 in place of 10/2 um, a quarter of the area. Applied to a copy of the
@@ -823,11 +852,200 @@ signoff/channel.toml spread --schematic --corner tt --samples 10 -j 2`
 gives a pooled variance of 0.0996 V^2, a sigma of 0.316 V, twice the
 0.159 V above, as M1's threshold sigma doubles. Its worst row sits at
 0.80 V, below the range. The ac testbench of the same copy gives 61.8 dB at
-tt. The row vout_spread catches the fault, but it is a stretch row and
-gates nothing, so the fault is not in CI yet.
+tt. The row vout_spread catches the fault. It was a stretch row then and
+is binding now (the plan makes a project row binding once the design has
+met it), but the fault's rerun of 40 spread samples would cost about
+1,250 core-seconds, so it is not a [[fault]] of CI yet (section
+"Evaluation time").
 
 The ac testbench's 40 samples give gain_sigma, the gain's sigma over its
 mean, of 2.85 % against the stretch row's 2 % (section "Mismatch at tt").
+
+Reset
+-----
+
+benches/reset.sp takes its operating point in reset, with vre pulled from
+vreb to 0 V, so M0 is fully on and the gate sits at v1 without a hold. The
+servo's output and ti are held as in the ac testbench while the level is
+searched, and the holds are then eased to 1e9 H so that the servo is live
+through the transient. vre stays low for 1 ms and rises back to vreb over
+10 us, and the run goes on for 0.5 ms. verlay/measure/reset.py fits a
+straight line to out from 50 us after the release to the end of the run.
+The pedestal is that line at the end of the release less out in reset, and
+the recovery time runs from the start of the release until out stays within
+1 mV of the line (1 uV at the input).
+
+The release edge is the testbench's choice, and the primitive's release row
+shows why it matters. With a 10 ns edge from 0 V the gate takes about
+115 uV (1.7 fC) and out moves by 0.159 V at tt, which misses the row
+reset_pedestal (at most 0.1 V either way). Over 10 us the channel of M0
+empties mostly back into vre, and the figures are those below. A 10 us edge
+on the vre line is a modest RC in the row driver, since one line serves a
+whole row of the array and a reset is rare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - pedestal_v (mV)
+     - 59.5
+     - 60.5
+     - 58.2
+     - -100 to 100
+   * - gate_step_uv (uV), the gate less v1
+     - 43.5
+     - 40.7
+     - 46.3
+     - printed
+   * - recovery_ms (ms)
+     - 0.0107
+     - 0.0107
+     - 0.0107
+     - printed
+   * - drift_mv_per_ms (mV/ms) at out after the release
+     - 3.28
+     - -0.02
+     - -0.34
+     - printed
+   * - out_reset_v (V)
+     - 1.988
+     - 2.049
+     - 1.927
+     - printed
+
+The figures come from `signoff sim signoff/channel.toml reset --schematic
+--corner tt,slow,fast --samples 0 -j 3` (run on 2026-12-23, 31 s a corner).
+The pedestal leaves 40 mV of margin at the worst corner (slow). Two
+checks by hand hold it together. The pedestal over the gate's step is
+1368 V/V at tt, and the midband gain (957 V/V) over the hand calculation's
+a_in (0.6964, section "Hand calculations") is 1374 V/V, so the shift comes
+through the gate and not from the servo or the bias. The gate's step on the
+gate node's 14.24 pF is 0.62 fC at tt, 0.58 fC at slow and 0.66 fC at
+fast, under the 1 fC that the plan allows for M0 and above the 0.38 fC of
+the primitive's own run with the same edge (doc/runs/release_edge.sp,
+which holds its node on a fixed 12 pF and leaves out M1's gate and the
+channel's bias).
+
+The printed recovery is the fast part: out follows the release ramp and
+settles within 0.7 us of its end at every corner. The pedestal itself then
+decays through M0 with the high-pass time constant, 1 / (2 pi f_hp) =
+0.83 s at tt, so it takes about 3.4 s (0.83 s x ln 59.5) to come within
+1 mV. That is worked by hand from f_hp_hz and not simulated, because runs
+of a few seconds stopped with the time step too small at the end of the
+release.
+
+The drift after the release is not understood in full. At tt the gate
+creeps up by 1.8 to 2.6 uV/ms (about 26 to 37 fA on the gate) in the
+0.5 ms after the release, while the ac testbench puts the net leakage at
+-1 fA. Runs of a copy of the deck at tt (outside CI) gave 1.8 uV/ms with
+abstol 3e-15 A, 2.55 with 1e-14 (the testbench's) and 2.6 with 5e-14, and
+2.7 with reltol 1e-5 in place of 1e-4, so part of it follows the
+transient's current tolerance and part does not. A candidate for the rest
+is the node between M0's two segments, which the release leaves charged
+and which empties through femtoamperes. At slow and fast the drift at out
+is -0.02 and -0.34 mV/ms. The pedestal is read from the fitted line, so the
+drift does not enter it, but a longer run is needed to say where the gate
+finally settles.
+
+Reconstruction
+--------------
+
+benches/recon.sp repeats the reference design's test on our column. Its 16
+rows are placed as in the spread testbench, rows 0 to 2 take the same
+1 kHz sine of 20 uVpp and the others are grounded, and each row holds the
+column for one 3.125 us slot of every 50 us frame. The servo's level is
+searched with row 0 selected and then held. verlay/measure/recon.py takes
+each row's output 5 ns before the end of its slot in every frame, one
+sample a frame as a user's converter would, and fits the samples of row 2
+with an offset, a slope and the 1 kHz sine by least squares. The drive is
+fitted at the same instants in the same way, so gain_db is the ratio of
+the two sines' amplitudes. residual_pct is the rms of what the fit leaves
+(over N - 4 degrees of freedom) against the output's amplitude, and
+crosstalk_pct the 1 kHz amplitude fitted in row 3, the first grounded row,
+against row 2's. The samples of rows 0 to 3 are written to
+recon_samples.txt in the run's folder.
+
+The short form, which CI runs, scans 8 frames (0.4 ms), the fewest that
+the script accepts, with steps of at most 100 ns. With 300 ns steps the
+transient stopped at tt with its time step too small at 253 us, at a
+hand-over, with reltol 1e-3 or 1e-4 and with itl4 of 50 or 100; with
+100 ns it ran through. The long form (frames = 20, one period of the
+input, 1 ms as in the reference design's test) runs from
+signoff/channel_long.toml with make long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - gain_db (dB), short form, 8 frames
+     - 59.67
+     - 60.70
+     - 58.55
+   * - residual_pct (%), short form
+     - 0.093
+     - 0.194
+     - 0.027
+   * - gain_db (dB), long form, 20 frames
+     - 59.64
+     - 60.60
+     - 58.55
+   * - residual_pct (%), long form
+     - 0.112
+     - 0.243
+     - 0.064
+   * - crosstalk_pct (%), long form
+     - 6.7
+     - 9.5
+     - 4.2
+   * - phase_deg, long form
+     - 0.24
+     - 0.28
+     - 0.16
+   * - gain_db (dB), ac testbench at 1 kHz
+     - 59.62
+     - 60.58
+     - 58.51
+
+The short form's figures come from the two-core evaluation of section
+"Evaluation time" (`signoff run signoff/channel.toml`), the long form's
+from `signoff run signoff/channel_long.toml`, which make long runs (both on
+2026-12-23, at the commit that added the testbench). The stretch row
+recon_gain (57 to 63 dB) is met at every corner by both forms, 1.6 dB from
+the lower limit at fast. The reconstructed gain agrees with the ac
+testbench's within 0.05 dB at tt and fast and 0.12 dB at slow, and this is
+the second simulation behind the reconstruction: a factor of 2 in the fit
+would show as 6 dB. The script's unit tests (tests/test_measure_recon.py)
+give it a sampled sine whose gain, phase, drift and residue are worked by
+hand, and a garbled and a missing sample, which fail.
+
+The residue after the fit is a few tenths of a percent of the 10 mV
+amplitude at out, so each sample of row 2 holds its row's signal. Row 3's
+samples are another matter. Row 3 is grounded, yet its samples carry 4.2
+to 9.5 % of row 2's sine, because each hand-over leaves that share of the
+previous row's level in the next row's sample. That is the settling error
+that the settle testbench shows for on-time hand-overs (3 to 6 % of a
+50 mV step at the end of the slot), and it will fall with the settle row.
+Row 0, whose gate was held at the operating point while selected, sits
+77 mV below the others (section "Scanning"), so its slot opens and closes
+with a step of that size, and its first frames and its fitted gain (891
+V/V against 959 for row 2 in the long form at tt) show that step's
+settling.
+
+.. figure:: images/recon.png
+
+   Rows 0 to 2 of the long form at tt, reconstructed from one sample a
+   frame and referred to the input, against the drive. Drawn by
+   doc/runs/plot_recon.py from doc/runs/recon_samples_tt.txt, the samples
+   that make long printed (run of 2026-12-23).
+
+TRANSIENT_NOISE
 
 Hand calculations
 -----------------
@@ -840,11 +1058,13 @@ The hand model of the loop above was made for the first compensation
 Evaluation time
 ---------------
 
-One whole evaluation of the ac, noise and loop testbenches was timed inside
-.ci/run on a clean clone of the commit that added the nodeset in vdd, with
-an empty HOME and `taskset -c 0,1` (two cores, so signoff ran two
-simulations at a time). The times of single runs are from the run folders'
-file times, to the second.
+One whole evaluation of the channel's testbenches, `taskset -c 0,1 signoff
+run signoff/channel.toml` in the work tree on 2026-12-23 with the
+testbenches of this commit, took 2107 s of wall time on two cores, with
+signoff running two simulations at a time (69.5 minutes of user time, so
+both cores were busy throughout). The core time of each testbench comes
+from its run folders' file times (`python3 doc/runs/bench_times.py
+build/signoff/channel/spec`), to the second:
 
 .. list-table::
    :header-rows: 1
@@ -853,44 +1073,85 @@ file times, to the second.
      - Runs
      - Core time (s)
      - Per run (s)
-   * - ac at tt, slow and fast
-     - 3
-     - 15
-     - 5
-   * - ac at 70 C (highpass_hot)
-     - 3
-     - 18
+     - Plan's share (s)
+   * - ac at tt, slow and fast, and at 70 C
      - 6
-   * - ac, 40 mismatch samples at tt (gain_sigma)
+     - 34
+     - 6
+     - 500 with noise and thd
+   * - ac, 40 mismatch samples at tt
      - 40
-     - 194
+     - 213
      - 5
+     -
    * - noise
      - 3
-     - 21
+     - 22
      - 7
-   * - loop (three Tian runs each)
+     -
+   * - thd
      - 3
-     - 633
-     - 211
-   * - all, wall time on two cores
+     - 158
+     - 53
      -
-     - 446
+   * - loop
+     - 3
+     - 693
+     - 231
+     - 700
+   * - settle, 100 ns steps, no 20 ns cases
+     - 3
+     - 835
+     - 278
+     - 900
+   * - spread, 40 mismatch samples at tt
+     - 40
+     - 1309
+     - 33
+     - 900
+   * - reset
+     - 3
+     - 95
+     - 32
+     - 300
+   * - recon, 8 frames
+     - 3
+     - 848
+     - 283
+     - 600
+   * - all
+     - 104
+     - 4207
      -
+     - 4500
 
-The whole .ci/run took 9 minutes (541 s): installation and builds, 843
-unit tests in 4 s, the primitives' sign-off (about 2 minutes) and the
-channel's 446 s. The loop testbench is three quarters of the channel's
-time, since it places 16 rows and runs six AC sweeps with their operating
-point searches. The thd, settle, spread, reset and recon testbenches and
-the four planted faults are not in this figure.
+The four planted faults of the layout step are not built, and each will
+rerun the row that catches it. From the table, input_area_quarter on
+vout_spread costs about 1,309 core-seconds (its 40 samples), cc_removed on
+phase_margin about 693 (the loop testbench), cap_array_tenth on gain about
+18 (three ac runs) and guard_ring_deleted only our layout rule, about 2,020
+together against the plan's 1,500. The channel's sign-off would then come
+to about 6,230 core-seconds, 52 minutes on two cores, against the plan's
+6,000. The rest of .ci/run (installation, builds, the unit tests and the
+primitives' sign-off) took CI_REST, so the whole run would end near
+CI_TOTAL minutes, inside the 60 minutes, and the short forms are not
+shortened. The margin is thin. Spread and recon run
+over their shares, the rerun of the first sizing trials is not built, and
+on extracted netlists every testbench will be slower, so the budget stays
+on signoff/pending (verlay:study:ci_budget). The measured split, which
+replaces the plan's, is settle 850, spread 1,350, loop 700, ac with its
+samples, noise and thd 450, reset 100, recon 850 and the faults' reruns
+2,050 core-seconds, 6,350 in all.
 
-The next clean-clone .ci/run, with the settle and spread testbenches added
-(settle still with 100 ns steps, no thd), took 38.8 minutes on two cores,
-the channel's sign-off 2185 s. From the run folders' file times, the 40
-spread samples took 2615 core-seconds (65 s each, four operating points of
-16 rows and a 50 us transient), settle 869 at three corners, loop 618, the
-ac runs 222 and noise 35. Settle with 20 ns steps takes about 630
-core-seconds a corner and thd about 35, so the whole run should come near
-50 minutes, which leaves no room for the four planted faults; the budget is
-on signoff/pending (verlay:study:ci_budget).
+Three changes brought the channel's sign-off from the 62.3 minutes that the
+plan quotes (and 38.8 minutes before thd and the 20 ns steps) to this
+figure. The 20 ns stress cases moved to signoff/channel_long.toml, so
+settle runs with 100 ns steps (about 280 core-seconds a corner against
+about 630). Spread takes one operating point a sample, in place of the four
+of the servo's search, and 300 ns steps (33 s a sample against 65 s, section
+"Spread of the rows"). Recon, at its fewest frames, was added.
+
+The long configuration, `taskset -c 5,6,7 signoff run
+signoff/channel_long.toml` on the same day, took about 11 minutes a corner
+for the settle testbench with its 20 ns cases and 20 ns steps, and about
+11 minutes a corner for recon over 20 frames.

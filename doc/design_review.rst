@@ -42,9 +42,11 @@ diff_pair and guard_ring, then cascode_mirror, mim_array and
 pseudo_resistor with their characterisation testbenches. Step 3 has begun.
 The schematics of preamp, bias, conveyor and channel exist (written by
 verlay.blocks from design/channel.toml), and so do the ac, noise, loop,
-thd, settle and spread testbenches, which signoff runs on the schematic at
-tt, slow and fast, the spread over 40 mismatch samples at tt. The reset
-and recon testbenches, the sizing study and the crossings study do not
+thd, settle, spread, reset and recon testbenches, which signoff runs on
+the schematic at tt, slow and fast, the spread over 40 mismatch samples at
+tt. The long forms (the 20 ns stress cases, the reconstruction at full
+length and its transient-noise check) run from signoff/channel_long.toml
+with make long, outside CI. The sizing study and the crossings study do not
 exist yet, and make mc runs more samples but no study has been made with
 it. The table
 under "Step 3 so far" gives the cases that the existing testbenches show.
@@ -90,8 +92,16 @@ CORNER --samples 0`.
    * - R8
      - f_hp_hz 0.19, 0.18 and 0.20 Hz with gmin at 1e-15 S, four decades
        below M0's conductance, so M0 sets the corner and not the simulator.
-       The reset release is not run yet.
-     - row highpass met (stretch); the reset testbench is not built
+       The reset testbench holds vre low for 1 ms and releases it over
+       10 us: pedestal_v 59.5, 60.5 and 58.2 mV at tt, slow and fast
+       against 0.1 V (0.62, 0.58 and 0.66 fC on the gate), recovery_ms
+       0.0107 at each. With a 10 ns release the pedestal was 0.159 V at tt
+       and missed. After the release the gate creeps by 1.8 to 2.6 uV/ms at
+       tt, partly with the transient's tolerance, which is not explained in
+       full.
+     - row highpass met (stretch); row reset_pedestal met on the schematic
+       (binding); the reset testbench's section of the channel design
+       notes
    * - S1
      - every DC level of the plan's table inside its window at the three
        corners. The range budget with the scanned spread is not run yet.
@@ -183,6 +193,18 @@ CORNER --samples 0`.
    * - R11
      - belongs to the layout step.
      - listed
+   * - R10
+     - one whole evaluation of every channel testbench at tt, slow and
+       fast, with the ac and spread testbenches' 40 mismatch samples, took
+       2107 s on two cores (4207 core-seconds), with the recon short form
+       at 8 frames (848 core-seconds) and spread at 1309. The four planted
+       faults' reruns are estimated from it at about 2,020 core-seconds,
+       which puts the channel's sign-off near 52 minutes and the whole
+       .ci/run near CI_TOTAL minutes on two cores.
+     - the table in the channel design notes, section "Evaluation time";
+       kept open as verlay:study:ci_budget, since the faults and the
+       sizing rerun are estimates and spread and recon run over their
+       shares
 
 Findings
 --------
@@ -594,3 +616,5 @@ formula (doc/runs/replica_hot.sp, kit models at tt, schematic level). The
 bias cell therefore has to keep the replica's VSG well above UT when hot,
 for example with a smaller current density in the replica, and the
 project's row on ac.f_hp_hz at 70 C will hold it.
+
+.. include:: design_review_second.rst

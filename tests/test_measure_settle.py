@@ -273,6 +273,23 @@ def test_missing_skew_case_fails(tmp_path):
         settle.measure(tmp_path)
 
 
+def test_run_without_stress_slots_prints_no_stress_figure(tmp_path, capsys):
+    hand_overs, end = timeline(SHORT_SKEWS[:6])
+    every = {case: hand_overs for case in settle.CASES}
+    figures = settle.measure(write_all(tmp_path, hand_overs=every, end={case: end for case in settle.CASES}))
+    assert "stress_error_pct" not in figures
+    assert figures["error_pct"] == pytest.approx(error(4), rel=1e-4)
+    assert "worst stress" not in capsys.readouterr().out
+
+
+def test_stress_slots_in_one_case_alone_fail(tmp_path):
+    hand_overs, end = timeline(SHORT_SKEWS[:6])
+    write_all(tmp_path, hand_overs={"small_top": hand_overs, "small_bottom": hand_overs},
+              end={"small_top": end, "small_bottom": end})
+    with pytest.raises(MeasureError, match="only full of the cases .* have the 20 ns slots"):
+        settle.measure(tmp_path)
+
+
 def test_row_deselected_and_selected_again_fails(tmp_path):
     write_all(tmp_path)
 

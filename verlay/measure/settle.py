@@ -3,7 +3,7 @@
 For each case (full, small_top and small_bottom unless named) the deck writes settle_CASE.txt with wrdata,
 wr_singlescale and wr_vecnames: time, out_v, select_a and select_b (0 idle to 1 selected), then gain, step_a
 and step_b, each the same on every line. Row A holds the column at the start, or takes it from a third row
-first; what comes before is not judged.
+first; what comes before is not judged. The 20 ns stress slots are judged when every case has them.
 """
 
 import bisect
@@ -252,8 +252,12 @@ def judge_case(case, path, columns):
         error = 100 * abs(slot.value - settled[slot.row]) / abs(measured)
         judged.append(Judged(case, slot, error))
 
+    # the 20 ns stress slots come all together or not at all
+    with_stress = any(item.slot.opened_by.skew in STRESS for item in judged)
     for new_row in ROWS:
         for skew, name in SKEWS.items():
+            if skew in STRESS and not with_stress:
+                continue
             if not any(item.slot.opened_by.new_row == new_row and item.slot.opened_by.skew == skew
                        for item in judged):
                 old_row = "B" if new_row == "A" else "A"
@@ -284,19 +288,22 @@ def measure(folder, cases=CASES):
 
     judged = [item for _, items, _ in per_case.values() for item in items if item.slot.opened_by.skew in JUDGED]
     stress = [item for _, items, _ in per_case.values() for item in items if item.slot.opened_by.skew in STRESS]
+    stressed = {item.case for item in stress}
+    if stressed and stressed != set(per_case):
+        raise MeasureError(f"only {', '.join(sorted(stressed))} of the cases {', '.join(per_case)} have the 20 ns slots")
     worst_judged = worst(judged)
-    worst_stress = worst(stress)
-    figures = {
-        "error_pct": worst_judged.error_pct,
-        "stress_error_pct": worst_stress.error_pct,
-        "idle_frame_error_pct": worst(after_frame for _, _, after_frame in per_case.values()).error_pct,
-    }
+    figures = {"error_pct": worst_judged.error_pct}
+    if stress:
+        worst_stress = worst(stress)
+        figures["stress_error_pct"] = worst_stress.error_pct
+    figures["idle_frame_error_pct"] = worst(after_frame for _, _, after_frame in per_case.values()).error_pct
     for case, (measured, items, _) in per_case.items():
         figures[f"error_pct_{case}"] = worst(item for item in items if item.slot.opened_by.skew in JUDGED).error_pct
         figures[f"step_v_{case}"] = measured
 
     print(f"worst: {worst_judged.describe()}")
-    print(f"worst stress: {worst_stress.describe()}")
+    if stress:
+        print(f"worst stress: {worst_stress.describe()}")
     return figures
 
 

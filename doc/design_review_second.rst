@@ -1,0 +1,240 @@
+Second revision and its review
+------------------------------
+
+The first schematic missed the settle row by far, its servo ran out of
+range at fast, and a random draw of mim_array's parameters gave an array
+that the kit's DRC refuses. The channel plan was revised for these three
+cases (T1 to T3), from the project's own runs and from probes made in a copy
+of the project. One reviewer then read the requirements and the revised plan
+and worked five more cases through it by hand (R16 to R20), and the plan was
+changed for each of them. The probes behind the revision are not runs of
+this repository, and the figures of R16 to R20 have not been recomputed
+here. Each case below has its failing case as the plan states it, the fix
+that the channel architecture now holds and the test or run that must cover
+it. The table after them says what of this exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 7 27 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1. The conveyor loop was too slow for the slot
+     - On the first schematic the settle testbench's worst case is the
+       small step near the bottom, handed from B to A with the new row 2 ns
+       early, at 31.5, 45.8 and 19.0 % at tt, slow and fast against 1 %.
+       Even the on-time hand-overs leave 3 to 6 %. With Cc at 5.1 pF and the
+       pair's tail at 0.5 uA the loop crosses at 0.25 MHz, and the Rc-Cc
+       zero sits below that at 136 kHz, so the closed loop keeps a
+       pole-zero pair of about 1.2 us. The first settling budget also gave
+       the follower 2.7 us of the 3.125 us slot.
+     - high
+     - The loop gets speed targets in the channel architecture ("Conveyor
+       loop"): a crossing, a margin, and no closed-loop pole-zero pair
+       slower than 0.3 us (the figures as R19 left them). The slot is
+       shared out ("Budgets"). The loop returns the column within about
+       0.5 us, the transimpedance node's time constant is at most 0.25 us
+       at slow, and the output stage takes 15 pF across the declared range
+       to 1 % within 2.0 us. That needs an 18 uA follower or a class-AB
+       pull-up, and the full-range case chooses. In a probe, Cc cut to
+       1.27 pF left under 0.6 % in the small-step cases at the three
+       corners.
+     - settle testbench at tt, slow and fast, and the loop testbench at
+       its three range points
+   * - T2. The servo's output could not balance the leakage at its node
+     - With ti at tref the servo still delivers -301 fA at fast, -0.93 pA
+       at fast and 70 C, and -1.55 pA at fast, 70 C and 3.6 V, while its
+       outputs can give about 150 fA. At fast it walks its output to a rail
+       and the column is not centred.
+     - high
+     - The channel architecture ("Bias and reference") states the
+       centring error as I_leak / gm_s, with gm_s = 2 pi f_u Cs / G, and
+       bounds each of f_u, Cs and G (see R17).
+     - row servo_residual at tt, slow and fast, the ac testbench at 70 C
+       and 3.6 V, and a closed-loop servo testbench without holds
+   * - T3. mim_array accepted arrays that the kit's DRC refuses
+     - A random draw (unit 50.25 um, 11 x 9, no dummies, 249,981 um2 of
+       MIM) failed MIM.gR, which holds the MIM area of one layout to
+       174,800 um2. The largest array that the parameter checks accept
+       (unit 75 um, 16 x 16, with dummies) is about ten times over. A
+       column of 16 tiles with the servo's capacitor is over the limit as
+       well.
+     - medium
+     - mim_array refuses an array above the limit. The column shares dummy
+       rings between adjacent tiles, and the servo's capacitor is not a MIM
+       array.
+     - a unit test of mim_array's check just past the limit, and the
+       column's DRC in the next release
+   * - R16. The CI budget was already over, and the revision added to it
+     - The channel architecture ("Budgets") gives 62.3 minutes on two
+       cores for the first schematic, before reset, recon and the four
+       planted faults. Spread and settle alone take 5,926 core-seconds
+       (49 minutes on two cores), where the plan had allowed 25 minutes for
+       the channel's whole sign-off. The 20 ns stress cases, which are only
+       printed, forced 20 ns steps and took settle from 869 core-seconds
+       with 100 ns steps to 2,663. The estimate as planned is 75 to 90
+       minutes.
+     - high
+     - The channel's sign-off in CI gets at most 6,000 core-seconds, split
+       by testbench (settle 900, spread 900, loop 700, ac with its 40
+       samples, noise and thd 500, reset 300, recon 600, the planted
+       faults' reruns 1,500). The printed-only long runs (the 20 ns stress
+       cases, the long reconstruction and the transient-noise check) move
+       to signoff/channel_long.toml, which a make target runs and CI does
+       not. Spread takes one operating point a sample and fewer slots.
+     - the two-core timing table in the channel design notes ("Evaluation
+       time"), measured again after each change to a testbench
+   * - R17. The servo's ten-times rule could not be met, and one of its
+       fixes broke the MIM limit
+     - The first form of T2's fix asked the servo to deliver ten times the
+       worst leakage, 15.5 pA against 0.15 pA today. The hot high-pass row
+       lets f_u rise to about 0.48 Hz (4.8 times), the 5 % trim holds G
+       at about 3.2 (2.5 times), and a 16-tile column leaves 10 to 20 pF of
+       MIM for Cs (0.2 to 0.45 times). Together that is at most about
+       0.8 pA, less than the leakage itself.
+     - high
+     - The centring error (I_leak / gm_s, held to 0.1 V at out) is kept
+       apart from the capacity, which must be at least three times the
+       worst leakage and comes from a transconductor with a wide linear
+       range. Cs is a thick-oxide MOS capacitor, which MIM.gR does not
+       count, and the integrator's node has few junctions, guarded by a
+       well tied to a buffered copy of the node. For example, 45 pF,
+       0.3 Hz and G = 3.2 give a centring error of about 60 mV at 1.55 pA.
+     - servo_residual and a centring-error row at tt, slow and fast, at
+       70 C and at 3.6 V, and the closed-loop servo testbench
+   * - R18. Interpolating each row's reference from long slots hides
+       memory in the shared stages
+     - The class-AB pull-up's coupled gate recovers with about 24 us and
+       leaves 0.4 to 0.5 % when full-range slots alternate. A 10 us long
+       slot after the judged slots still holds about two thirds of that, so
+       a reference interpolated between long slots absorbs 35 to 60 % of
+       it. The testbench then reads 0.2 to 0.3 % where a continuous scan
+       shows the whole residue, and it is the same testbench that chooses
+       the output stage.
+     - medium
+     - Each row's settled value at each judged instant comes from a
+       reference run in which that row holds the column throughout, with
+       the same input steps. Everything else that the hand-overs leave
+       counts as settling error.
+     - the settle testbench's reference runs, and unit tests of its post
+       script on a synthetic run with a known drift and a known memory
+   * - R19. The loop targets failed the probe they were drawn from
+     - With the zero taken as 1 / (2 pi Rc Cc), the probe's 1.27 pF and
+       229 kOhm put it at 547 kHz at tt, below the 0.74 MHz crossing, and
+       at 451 kHz at slow, below the 0.5 MHz floor. At slow Cc is 10 %
+       high and the crossing falls to about 0.67 MHz, under the 0.7 MHz
+       target. The probe still settled to under 0.6 % at the three corners.
+     - medium
+     - The zero is written with its 1/gm_x term, 1 / (2 pi Cc (Rc -
+       1/gm_x)). For the probe that is about 2.1, 1.05 and 0.84 MHz at the
+       bottom, the operating point and the top of the range at tt, and
+       0.66 MHz at the top at slow. The crossing must be at least 0.7 MHz
+       at tt and 0.6 MHz at slow with out at the bottom of the range, with
+       at least 60 degrees at every corner and range point. The targets
+       guide the choice of Rc and Cc, and the settle testbench decides.
+     - the loop testbench at three corners and three range points, and the
+       settle testbench
+   * - R20. The Mx cut-off check could not see a cut-off
+     - The kept 0.5 uA tail is above Mx's least current (0.33 uA at slow
+       with out at the bottom of the range), so slewing through Cc can
+       still cut Mx off. A check that mx_min_ua stays above zero always
+       passes, because a cut-off PMOS still carries picoamperes.
+     - medium
+     - mx_min_ua, Mx's least current in the judged hand-overs, is held to
+       at least 0.1 uA, and the pair's tail is chosen against it.
+     - the settle testbench's mx_min_ua at tt, slow and fast, a project
+       row (stretch until met)
+
+Where these cases stand
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row says what the repository holds for the case now and which open
+issue takes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Case
+     - State
+     - Taken by
+   * - T1
+     - The conveyor is the one of the figures above. Rc is 229 kOhm and Cc
+       5.1 pF (4 x 5 units of 13 um in design/channel.toml) with the
+       0.5 uA tail, and the loop crosses at 0.25, 0.25 and 0.26 MHz at tt,
+       slow and fast. The settle row is missed at the figures above and
+       listed on signoff/pending (settle/schematic). The output stage is
+       still the 12 uA follower. Neither an 18 uA follower nor a class-AB
+       pull-up is in the schematic, and no run of the 1.27 pF probe was
+       found in the repository.
+     - issue "Conveyor loop and output stage that settle every hand-over
+       inside its slot"
+   * - T2
+     - Row servo_residual is missed at fast (-301 fA against ±75 fA) and
+       listed on signoff/pending. The ac runs at 70 C and at 3.0 and 3.6 V
+       are made outside CI and recorded in the channel design notes ("DC
+       levels and the ac testbench", "Supply at 3.0 and 3.6 V"). Cs is
+       still a 45 pF MIM array (3 x 4 units of 50 um). There is no
+       centring-error row in signoff/channel.toml, and no closed-loop servo
+       testbench (benches/servo.sp) was found in the repository.
+     - issue "A column servo that holds the transimpedance node at every
+       corner, hot, and over mismatch"
+   * - T3
+     - mim_array's check bounds the unit size (MIM.f, MIM.g) and the
+       counts (1 to 16) but not the total MIM area, and verlay/kit.py has
+       no MIM.gR entry. Called directly, the check accepts both the failing
+       draw and a 16 x 16 array of 75 um units with dummies.
+       tests/test_mim_array_checks.py has no case just past 174,800 um2. The servo's capacitor is a MIM array (see T2). The
+       column and its DRC are not built (verlay:cell:column on
+       signoff/pending).
+     - issue "Conveyor loop and output stage that settle every hand-over
+       inside its slot" for the check and its test, issue "A column servo
+       that holds the transimpedance node at every corner, hot, and over
+       mismatch" for Cs off MIM, and the next release for the column
+   * - R16
+     - The 20 ns stress cases run from signoff/channel_long.toml with
+       make long (stress_cases = 1), and the settle testbench in CI runs
+       with 100 ns steps (835 core-seconds at three corners). Spread takes
+       one operating point a sample with 300 ns steps (1309 core-seconds
+       for 40 samples). The whole channel sign-off took 4207 core-seconds
+       on two cores, and with the planted faults' reruns estimated at about
+       2,020 it comes near 6,230 against the plan's 6,000 (section
+       "Evaluation time" of the channel design notes). The budget stays
+       open on signoff/pending.
+     - issue "Conveyor loop and output stage that settle every hand-over
+       inside its slot" (the stress cases moved), issue "reset and recon
+       testbenches, and the channel's CI budget measured on two cores" (the
+       timing)
+   * - R17
+     - As for T2, nothing of the fix is built. Cs is MIM, the servo's
+       output devices are the scaled-down ones of the first schematic, and
+       neither the centring-error row nor the servo testbench exists.
+     - issue "A column servo that holds the transimpedance node at every
+       corner, hot, and over mismatch"
+   * - R18
+     - verlay/measure/settle.py takes each row's settled value from its
+       longest slot (row A's 10 us, row B's frame of 50 us). Reference
+       runs, a printed drift and unit tests with a known drift or memory
+       were not found in the repository. The class-AB pull-up whose memory
+       the case is about has not been built.
+     - issue "Conveyor loop and output stage that settle every hand-over
+       inside its slot", with the settle testbench's reference runs
+   * - R19
+     - The hand model in the channel design notes ("Hand calculations")
+       already writes the zero with its 1/gm_x term, for the first
+       compensation of 153 kOhm and 1 pF. The loop testbench prints pm_deg,
+       ugf_hz and gm_db at each range point but no zero. Row phase_margin
+       is met (100.0, 107.1 and 92.8 degrees at tt, slow and fast), but the
+       crossing at the operating point, 0.25 to 0.26 MHz, is far below both
+       crossing targets.
+     - issue "Conveyor loop and output stage that settle every hand-over
+       inside its slot"
+   * - R20
+     - settle.mx_min_ua was not found. benches/settle.sp prints no current
+       of Mx, verlay/measure/settle.py computes none, and
+       signoff/channel.toml has no row on it.
+     - issue "Conveyor loop and output stage that settle every hand-over
+       inside its slot"
