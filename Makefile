@@ -77,7 +77,8 @@ long: $(BLOCK_SPICE) | $(VENV)/ready
 	bandwidth=$$(python3 -m verlay.measure.noise $(LONG)/noise/tt | sed -n 's/^noise_bw_hz = //p') && \
 	python3 -m verlay.measure.recon_noise $(LONG)/recon/tt_*noise_density* $(LONG)/recon/tt_frames_20* \
 		--density $(NOISE_DENSITY) --bandwidth "$$bandwidth"
-	$(PY) doc/runs/plot_recon.py $(LONG)/recon/tt_frames_20*/recon_samples.txt doc/images/recon.png
+	cp $(LONG)/recon/tt_frames_20/recon_samples.txt doc/runs/recon_samples_tt.txt
+	$(PY) doc/runs/plot_recon.py doc/runs/recon_samples_tt.txt doc/images/recon.png
 
 clean:
 	rm -rf build

@@ -10,11 +10,16 @@ Channel recon testbench: 16 rows scanned, rows 0 to 2 driven at 1 kHz, row 2 rec
 .param frames = 8
 .param frequency = 1k
 .param amplitude = 10u
+* with 300 ns steps the transient stopped at a hand-over at tt
 .param step = 100n
 .param noise_density = 0
 .param noise_step = 50n
+.param noise_delay = 0
 .csparam frame_count = {frames}
 .csparam max_step = {step}
+.csparam slot_time = {slot}
+.csparam row_count = {rows}
+.csparam drive_frequency = {frequency}
 
 Vdd vdd 0 {vdd}
 Vrows vdd_rows 0 {vdd}
@@ -30,9 +35,11 @@ Vsig sig 0 dc 0 sin(0 {amplitude} {frequency})
 * White noise at row 2's input for the transient-noise check. trnoise
 * draws new values on every run whatever the seed, so a Gaussian trrandom
 * stands in. It holds each value for noise_step, so its one-sided density
-* is 2 sigma^2 noise_step, falling as sinc^2 towards 1 / noise_step.
+* is 2 sigma^2 noise_step, falling as sinc^2 towards 1 / noise_step. Runs
+* with noise_delay a few microseconds apart sample other stretches of the
+* same sequence, so they can run side by side and count as independent.
 .if (noise_density > 0)
-Vnoise in2 sig dc 0 trrandom(2 {noise_step} 0 {noise_density / sqrt(2 * noise_step)} 0)
+Vnoise in2 sig dc 0 trrandom(2 {noise_step} {noise_delay} {noise_density / sqrt(2 * noise_step)} 0)
 .else
 Vnoise in2 sig 0
 .endif
@@ -193,16 +200,19 @@ alter vservo dc = $t1
 option reltol=1e-3 abstol=1e-12 itl4=50 method=gear
 set wr_singlescale
 set wr_vecnames
-let stop = frame_count * 16 * 3.125u
+let stop = frame_count * row_count * slot_time
 tran 20n $&stop 0 $&max_step
 set count = "$&const.frame_count"
+set slot = "$&const.slot_time"
+set number = "$&const.row_count"
+set frequency = "$&const.drive_frequency"
 let out_v = v(out)
 let in_v = v(sig)
-let slot_s = out_v * 0 + 3.125u
-let rows = out_v * 0 + 16
+let slot_s = out_v * 0 + $slot
+let rows = out_v * 0 + $number
 let frames = out_v * 0 + $count
 let row = out_v * 0 + 2
-let frequency_hz = out_v * 0 + 1000
+let frequency_hz = out_v * 0 + $frequency
 wrdata recon.txt out_v in_v slot_s rows frames row frequency_hz
 .endc
 .end

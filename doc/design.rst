@@ -1045,7 +1045,69 @@ settling.
    doc/runs/plot_recon.py from doc/runs/recon_samples_tt.txt, the samples
    that make long printed (run of 2026-12-23).
 
-TRANSIENT_NOISE
+Transient noise in the samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vin_sampled_uvrms rests on a method, not a run of the samples: the output
+noise from 10 Hz to 10 MHz over the midband gain is what one sample a frame
+carries, because sampling at 20 kS/s folds the whole band into the record.
+For a white source of density e_n at the input alone, the method predicts
+e_n times the root of the channel's noise bandwidth, the integral of
+|H(f)|^2 over 10 Hz to 10 MHz over |H(1 kHz)|^2. The noise testbench now
+prints that bandwidth (noise_bw_hz) and the input density at 100 kHz
+(vin_density_nv), both from its wide noise analysis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - vin_density_nv (nV/rtHz) at 100 kHz
+     - 19.87
+     - 19.38
+     - 20.50
+   * - noise_bw_hz (MHz)
+     - 1.337
+     - 1.155
+     - 1.561
+   * - vin_sampled_uvrms (uVrms)
+     - 19.43
+     - 17.98
+     - 21.20
+
+(`signoff sim signoff/channel.toml noise --schematic --corner tt,slow,fast
+--samples 0 -j 3`, run on 2026-12-23.) The script's tests check the
+bandwidth against pi/2 times the pole of a one-pole RC, both on a written
+spectrum and on an ngspice noise run of an RC deck
+(tests/cases/noise/rc.sp).
+
+The long form of recon checks the prediction with a second simulation. A
+white source of 19.87 nV/rtHz, the density at 100 kHz at tt, is added at
+row 2's input, and the samples' residual after the fit, less the clean
+run's residual in quadrature and over the clean run's gain, is compared
+with 19.87 nV/rtHz x sqrt(1.337 MHz) = 22.98 uVrms. ngspice's trnoise
+draws other values on every run whatever seed is set (`.option seed`,
+`setseed` and `set rndseed`, the last in the control block and in
+.spiceinit, were each tried on a small deck, and two runs gave different
+values), so the source is a Gaussian trrandom, which
+repeats under signoff's seed. It holds each value for 50 ns, which weights
+the band by sinc^2(f x 50 ns) and lowers the prediction by 0.33 % (from the
+noise testbench's spectrum at tt), far below the check's resolution. The
+source's steps make the transient slow (about 2.6 minutes a frame against
+0.55 clean), so the check runs three times 50 frames side by side, with the
+noise delayed by 0, 3 and 6 us. The channel forgets its input within about
+2 us, so each run samples other stretches of the same sequence and the
+three residuals pool over 138 degrees of freedom. That resolves the ratio
+of measured to predicted to about 6 % (one sigma). A prediction that
+missed the fold, taking only the 10 Hz to 10 kHz band (19.87 nV/rtHz x
+sqrt(10 kHz) = 1.99 uVrms), would give a ratio near 11.6, and one with a
+doubled bandwidth a ratio of 0.71. verlay/measure/recon_noise.py accepts
+0.85 to 1.18, about 2.5 sigma either side of 1, so both fall outside, the
+second by more than three sigma.
+
+NOISE_RESULT
 
 Hand calculations
 -----------------
@@ -1132,24 +1194,25 @@ phase_margin about 693 (the loop testbench), cap_array_tenth on gain about
 18 (three ac runs) and guard_ring_deleted only our layout rule, about 2,020
 together against the plan's 1,500. The channel's sign-off would then come
 to about 6,230 core-seconds, 52 minutes on two cores, against the plan's
-6,000. The rest of .ci/run (installation, builds, the unit tests and the
-primitives' sign-off) took CI_REST, so the whole run would end near
-CI_TOTAL minutes, inside the 60 minutes, and the short forms are not
-shortened. The margin is thin. Spread and recon run
-over their shares, the rerun of the first sizing trials is not built, and
+6,000. The clean-clone .ci/run of this commit took 35.8 minutes on two
+cores, of which the channel's sign-off took 2033 s and the rest
+(installation, builds, the unit tests and the primitives' sign-off) 113 s.
+With the faults' reruns the whole run would end near 53 minutes, inside the
+60 minutes, so the short forms are not shortened. The margin is thin.
+Spread and recon run over their shares, the rerun of the first sizing trials is not built, and
 on extracted netlists every testbench will be slower, so the budget stays
 on signoff/pending (verlay:study:ci_budget). The measured split, which
 replaces the plan's, is settle 850, spread 1,350, loop 700, ac with its
 samples, noise and thd 450, reset 100, recon 850 and the faults' reruns
 2,050 core-seconds, 6,350 in all.
 
-Three changes brought the channel's sign-off from the 62.3 minutes that the
-plan quotes (and 38.8 minutes before thd and the 20 ns steps) to this
-figure. The 20 ns stress cases moved to signoff/channel_long.toml, so
-settle runs with 100 ns steps (about 280 core-seconds a corner against
-about 630). Spread takes one operating point a sample, in place of the four
-of the servo's search, and 300 ns steps (33 s a sample against 65 s, section
-"Spread of the rows"). Recon, at its fewest frames, was added.
+Two changes brought the whole .ci/run from the 62.3 minutes that the plan
+quotes to 35.8 minutes, with the reset and recon testbenches added. The
+20 ns stress cases moved to signoff/channel_long.toml, so settle runs with
+100 ns steps (about 280 core-seconds a corner against about 630). Spread
+takes one operating point a sample, in place of the four of the servo's
+search, and 300 ns steps (33 s a sample against 65 s, section "Spread of
+the rows").
 
 The long configuration, `taskset -c 5,6,7 signoff run
 signoff/channel_long.toml` on the same day, took about 11 minutes a corner

@@ -200,7 +200,8 @@ CORNER --samples 0`.
        at 8 frames (848 core-seconds) and spread at 1309. The four planted
        faults' reruns are estimated from it at about 2,020 core-seconds,
        which puts the channel's sign-off near 52 minutes and the whole
-       .ci/run near CI_TOTAL minutes on two cores.
+       .ci/run near 53 minutes on two cores (35.8 without them, in the
+       clean-clone run of this commit).
      - the table in the channel design notes, section "Evaluation time";
        kept open as verlay:study:ci_budget, since the faults and the
        sizing rerun are estimates and spread and recon run over their

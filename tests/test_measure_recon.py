@@ -262,10 +262,10 @@ def test_wrong_bandwidth_fails(runs, capsys, bandwidth, ratio):
     code, found, error = noise_check(runs, capsys, bandwidth=bandwidth)
     assert code == 1
     assert found["ratio"] == pytest.approx(ratio * right["ratio"], rel=1e-7)
-    assert "outside 0.75 to 1.33" in error
+    assert "outside 0.85 to 1.18" in error
 
 
-@pytest.mark.parametrize("ratio, code", [(0.749, 1), (0.751, 0), (1.329, 0), (1.331, 1)])
+@pytest.mark.parametrize("ratio, code", [(0.849, 1), (0.851, 0), (1.179, 0), (1.181, 1)])
 def test_ratio_limits(runs, capsys, ratio, code):
     _, right, _ = noise_check(runs, capsys)
     density = right["measured_uvrms"] * 1e-6 / ratio / math.sqrt(BANDWIDTH)
@@ -308,3 +308,27 @@ def test_runs_of_other_rows_fail(runs, tmp_path, capsys):
     code, _, error = noise_check((runs[0], other), capsys)
     assert code == 1
     assert "the runs differ" in error
+
+
+def test_noise_runs_pooled(runs, tmp_path, capsys):
+    # a second noise run of 100 frames with other draws: the pooled rms weighs
+    # each run's squares by its 396 and 96 degrees of freedom
+    second = [random.Random(8).gauss(0.0, NOISE_RMS) for _ in range(100)]
+    folder = tmp_path / "second"
+    folder.mkdir()
+    (folder / recon.FILE).write_text(recon_text(frames=100, residue=RESIDUE / 10, noise=second))
+    code = recon_noise.main([str(runs[0]), str(folder), str(runs[1]), "--density", repr(DENSITY),
+                             "--bandwidth", repr(BANDWIDTH)])
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(found["samples"]) == 500
+    draws = drawn() + second
+    rms = 1e6 * math.sqrt(sum(value * value for value in draws) / len(draws))
+    assert float(found["measured_uvrms"]) == pytest.approx(rms, rel=0.01)
+
+
+def test_one_folder_alone_fails(runs, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        recon_noise.main([str(runs[0]), "--density", repr(DENSITY), "--bandwidth", repr(BANDWIDTH)])
+    assert stopped.value.code == 1
+    assert "at least one noise run and the clean run" in capsys.readouterr().err

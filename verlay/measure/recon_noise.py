@@ -1,11 +1,12 @@
 """Sampled noise of the reconstructed row against its prediction:
-python3 -m verlay.measure.recon_noise NOISE_FOLDER CLEAN_FOLDER --density V_PER_RTHZ --bandwidth HZ
+python3 -m verlay.measure.recon_noise NOISE_FOLDER [NOISE_FOLDER ...] CLEAN_FOLDER --density V_PER_RTHZ --bandwidth HZ
 
-The recon run is made twice, once with white noise of the given one-sided
-density at row 2's input. The noise the samples carry is what the noise run's
-residual adds to the clean one's, referred to the input by the clean run's
-gain, and it should come to the density times the root of the channel's noise
-bandwidth.
+The recon run is made without noise and with white noise of the given
+one-sided density at row 2's input, the latter perhaps several times over
+other stretches of the noise. The noise the samples carry is what the noise
+runs' residual, pooled over their degrees of freedom, adds to the clean
+one's, referred to the input by the clean run's gain, and it should come to
+the density times the root of the channel's noise bandwidth.
 """
 
 import argparse
@@ -17,10 +18,12 @@ from pathlib import Path
 from . import recon, table
 from .table import MeasureError
 
-# A prediction that misses the fold (a tenth of the bandwidth) is about 3.2x
-# too low and one with a doubled bandwidth 1.41x too high, both outside.
-LEAST_RATIO = 0.75
-GREATEST_RATIO = 1.33
+# About 2.5 sigma either side of 1 for the pooled 138 degrees of freedom of
+# make long (6 % a sigma). A prediction that misses the fold is about ten
+# times too low and one with a doubled bandwidth 1.41 times too high, so
+# both fall outside.
+LEAST_RATIO = 0.85
+GREATEST_RATIO = 1.18
 
 
 def run(folder):
@@ -32,19 +35,27 @@ def run(folder):
     return settings, recon.figures(settings, samples, path)
 
 
-def compare(noise_folder, clean_folder, density, bandwidth):
-    noise_settings, noise = run(noise_folder)
+def compare(noise_folders, clean_folder, density, bandwidth):
     clean_settings, clean = run(clean_folder)
-    # the noise run may be longer, to count more samples
-    if dataclasses.replace(noise_settings, frames=clean_settings.frames) != clean_settings:
-        raise MeasureError(f"the runs differ: {noise_settings} in {noise_folder}, {clean_settings} in {clean_folder}")
-    added = noise["residual_rms_v"] ** 2 - clean["residual_rms_v"] ** 2
+    squares = 0.0
+    freedom = 0
+    for noise_folder in noise_folders:
+        noise_settings, noise = run(noise_folder)
+        # the noise runs may be longer, to count more samples
+        if dataclasses.replace(noise_settings, frames=clean_settings.frames) != clean_settings:
+            raise MeasureError(f"the runs differ: {noise_settings} in {noise_folder}, {clean_settings} in {clean_folder}")
+        count = noise["samples"] - recon.PARAMETERS
+        squares += count * noise["residual_rms_v"] ** 2
+        freedom += count
+    pooled = math.sqrt(squares / freedom)
+    added = pooled ** 2 - clean["residual_rms_v"] ** 2
     if added <= 0:
-        raise MeasureError(f"the noise run's residual ({noise['residual_rms_v']:.4g} V) is not above "
+        raise MeasureError(f"the noise runs' residual ({pooled:.4g} V) is not above "
                            f"the clean run's ({clean['residual_rms_v']:.4g} V)")
     measured = 1e6 * math.sqrt(added) / clean["gain_vv"]
     predicted = 1e6 * density * math.sqrt(bandwidth)
-    return {"measured_uvrms": measured, "predicted_uvrms": predicted, "ratio": measured / predicted}
+    return {"measured_uvrms": measured, "predicted_uvrms": predicted, "ratio": measured / predicted,
+            "samples": freedom + recon.PARAMETERS * len(noise_folders)}
 
 
 def judge(figures):
@@ -72,13 +83,14 @@ def positive(text):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m verlay.measure.recon_noise")
-    parser.add_argument("noise_folder")
-    parser.add_argument("clean_folder")
+    parser.add_argument("folders", nargs="+", metavar="FOLDER", help="the noise runs, then the clean run")
     parser.add_argument("--density", type=positive, required=True, help="input noise density, V/rtHz")
     parser.add_argument("--bandwidth", type=positive, required=True, help="noise bandwidth, Hz")
     args = parser.parse_args(argv)
+    if len(args.folders) < 2:
+        parser.error("give at least one noise run and the clean run")
     try:
-        figures = compare(args.noise_folder, args.clean_folder, args.density, args.bandwidth)
+        figures = compare(args.folders[:-1], args.folders[-1], args.density, args.bandwidth)
         table.report(figures)
         judge(figures)
     except MeasureError as error:
