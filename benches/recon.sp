@@ -200,6 +200,9 @@ alter vservo dc = $t1
 option reltol=1e-3 abstol=1e-12 itl4=50 method=gear
 set wr_singlescale
 set wr_vecnames
+* only what the post script reads, since a noise run stores millions of
+* points and every node of them filled the memory
+save out sig
 let stop = frame_count * row_count * slot_time
 tran 20n $&stop 0 $&max_step
 set count = "$&const.frame_count"

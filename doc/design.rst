@@ -939,17 +939,20 @@ of a few seconds stopped with the time step too small at the end of the
 release.
 
 The drift after the release is not understood in full. At tt the gate
-creeps up by 1.8 to 2.6 uV/ms (about 26 to 37 fA on the gate) in the
-0.5 ms after the release, while the ac testbench puts the net leakage at
--1 fA. Runs of a copy of the deck at tt (outside CI) gave 1.8 uV/ms with
-abstol 3e-15 A, 2.55 with 1e-14 (the testbench's) and 2.6 with 5e-14, and
-2.7 with reltol 1e-5 in place of 1e-4, so part of it follows the
-transient's current tolerance and part does not. A candidate for the rest
-is the node between M0's two segments, which the release leaves charged
-and which empties through femtoamperes. At slow and fast the drift at out
-is -0.02 and -0.34 mV/ms. The pedestal is read from the fitted line, so the
-drift does not enter it, but a longer run is needed to say where the gate
-finally settles.
+creeps up by 1.8 to 2.6 uV/ms (about 26 to 37 fA on the gate) after the
+release, while the ac testbench puts the net leakage at -1 fA and M0 pulls
+the gate back with under 1 fA at 43 uV. Runs of a copy of the deck at tt
+(outside CI) gave 1.8 uV/ms with abstol 3e-15 A, 2.55 with 1e-14 (the
+testbench's) and 2.6 with 5e-14, and 2.7 with reltol 1e-5 in place of 1e-4,
+so part of it follows the transient's current tolerance and part does not.
+The same testbench run for 5 ms after the release (`signoff sim
+signoff/channel.toml reset --schematic --corner tt,slow,fast --samples 0
+--at after=5m`, on 2026-12-23) gives the same pedestal to 0.2 mV and a
+drift at out that stays at 3.30, -0.04 and -0.35 mV/ms at tt, slow and
+fast, so it does not decay the way the charge left between M0's two
+segments would. The pedestal is read from the fitted line, so the drift
+does not enter it, but where the gate finally settles is not known from
+these runs.
 
 Reconstruction
 --------------
@@ -1053,7 +1056,7 @@ noise from 10 Hz to 10 MHz over the midband gain is what one sample a frame
 carries, because sampling at 20 kS/s folds the whole band into the record.
 For a white source of density e_n at the input alone, the method predicts
 e_n times the root of the channel's noise bandwidth, the integral of
-|H(f)|^2 over 10 Hz to 10 MHz over |H(1 kHz)|^2. The noise testbench now
+``|H(f)|^2`` over 10 Hz to 10 MHz over ``|H(1 kHz)|^2``. The noise testbench now
 prints that bandwidth (noise_bw_hz) and the input density at 100 kHz
 (vin_density_nv), both from its wide noise analysis:
 
@@ -1092,15 +1095,17 @@ draws other values on every run whatever seed is set (`.option seed`,
 `setseed` and `set rndseed`, the last in the control block and in
 .spiceinit, were each tried on a small deck, and two runs gave different
 values), so the source is a Gaussian trrandom, which
-repeats under signoff's seed. It holds each value for 50 ns, which weights
-the band by sinc^2(f x 50 ns) and lowers the prediction by 0.33 % (from the
-noise testbench's spectrum at tt), far below the check's resolution. The
-source's steps make the transient slow (about 2.6 minutes a frame against
-0.55 clean), so the check runs three times 50 frames side by side, with the
-noise delayed by 0, 3 and 6 us. The channel forgets its input within about
-2 us, so each run samples other stretches of the same sequence and the
-three residuals pool over 138 degrees of freedom. That resolves the ratio
-of measured to predicted to about 6 % (one sigma). A prediction that
+repeats under signoff's seed. It holds each value for 40 or 50 ns, which
+weights the band by sinc^2(f x 50 ns) and lowers the prediction by at most
+0.33 % (from the noise testbench's spectrum at tt), far below the check's
+resolution. The source's steps make the transient slow (over 2.3 minutes a
+frame against 0.55 clean) and, with every node saved, three runs of 50
+frames filled the machine's memory and were stopped, so the deck saves out
+and sig alone and the check runs six times 25 frames side by side. The runs
+delay the noise by 0, 3 or 6 us and hold its values for 40 or 50 ns, so each
+samples other stretches of the same sequence. The channel forgets its input
+within about 2 us, and the six residuals pool over 126 degrees of freedom.
+That resolves the ratio of measured to predicted to about 6 % (one sigma). A prediction that
 missed the fold, taking only the 10 Hz to 10 kHz band (19.87 nV/rtHz x
 sqrt(10 kHz) = 1.99 uVrms), would give a ratio near 11.6, and one with a
 doubled bandwidth a ratio of 0.71. verlay/measure/recon_noise.py accepts

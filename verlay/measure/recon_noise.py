@@ -18,7 +18,7 @@ from pathlib import Path
 from . import recon, table
 from .table import MeasureError
 
-# About 2.5 sigma either side of 1 for the pooled 138 degrees of freedom of
+# About 2.5 sigma either side of 1 for the pooled 126 degrees of freedom of
 # make long (6 % a sigma). A prediction that misses the fold is about ten
 # times too low and one with a doubled bandwidth 1.41 times too high, so
 # both fall outside.
