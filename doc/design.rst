@@ -1112,7 +1112,41 @@ doubled bandwidth a ratio of 0.71. verlay/measure/recon_noise.py accepts
 0.85 to 1.18, about 2.5 sigma either side of 1, so both fall outside, the
 second by more than three sigma.
 
-NOISE_RESULT
+The six runs (`signoff sim signoff/channel_long.toml recon --schematic
+--corner tt --samples 0 -j 6 --at frames=25 --at noise_density=19.87e-9
+--at noise_delay=0,3u,6u --at noise_step=40n,50n`, the same runs as the
+row recon_gain_noise of make long, run on 2026-12-23 in 70 minutes on six
+cores) and the clean long form at tt give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - samples' noise, referred to the input (measured_uvrms)
+     - 25.56 uVrms
+   * - prediction, 19.87 nV/rtHz x sqrt(1.337 MHz) (predicted_uvrms)
+     - 22.98 uVrms
+   * - ratio
+     - 1.113
+   * - ratio of each run alone
+     - 0.84 to 1.24
+   * - ratio with the 10 Hz to 10 kHz band alone (no fold)
+     - 12.9, fails
+   * - ratio with a doubled bandwidth
+     - 0.787, fails
+
+(`python3 -m verlay.measure.recon_noise` on the six folders and the clean
+tt_frames_20 folder, with --density 19.87e-9 and --bandwidth 1336976, then
+10e3 and 2673952 for the two wrong predictions.) The samples carry the noise
+that the method predicts to within 11 %, 1.8 sigma of the check's
+resolution, so vin_sampled_uvrms's folding is confirmed in order of
+magnitude and to about a tenth: the sampled channel is, if anything, a
+little noisier than its noise bandwidth from the ac analysis says. Whether
+the excess is chance or the hand-over (the slot's own settling response
+differs from the continuous one) would take more frames to tell. The
+samples' noise is 25.6 uVrms for this one source, against the stretch row
+noise_sampled's 10 uVrms for the whole channel, which misses.
 
 Hand calculations
 -----------------
@@ -1222,4 +1256,6 @@ the rows").
 The long configuration, `taskset -c 5,6,7 signoff run
 signoff/channel_long.toml` on the same day, took about 11 minutes a corner
 for the settle testbench with its 20 ns cases and 20 ns steps, and about
-11 minutes a corner for recon over 20 frames.
+11 minutes a corner for recon over 20 frames. Its six noise runs of 25
+frames took about 64 core-minutes each (section "Transient noise in the
+samples"), so make long needs about 7.5 core-hours in all.

@@ -332,3 +332,18 @@ def test_one_folder_alone_fails(runs, capsys):
         recon_noise.main([str(runs[0]), "--density", repr(DENSITY), "--bandwidth", repr(BANDWIDTH)])
     assert stopped.value.code == 1
     assert "at least one noise run and the clean run" in capsys.readouterr().err
+
+
+def test_repeated_time_at_the_end_is_read(tmp_path):
+    # wrdata's 11 digits can print the last steps of a long run at one time
+    lines = recon_text(residue=0.0).splitlines()
+    lines.insert(len(lines) - 1, lines[-1])
+    found = figures(tmp_path, "\n".join(lines) + "\n")
+    assert found["gain_db"] == pytest.approx(figures(tmp_path, recon_text(residue=0.0))["gain_db"], abs=1e-9)
+
+
+def test_time_running_back_fails(tmp_path):
+    lines = recon_text(residue=0.0).splitlines()
+    lines[5], lines[6] = lines[6], lines[5]
+    with pytest.raises(MeasureError, match="time runs back"):
+        figures(tmp_path, "\n".join(lines) + "\n")

@@ -86,9 +86,10 @@ def scan(data, path=FILE):
 
 
 def rising(times, path):
+    # wrdata prints 11 digits, so the last steps of a long run can repeat a time
     for index in range(1, len(times)):
-        if times[index] <= times[index - 1]:
-            raise MeasureError(f"{path}: time does not rise at line {index + 2}")
+        if times[index] < times[index - 1]:
+            raise MeasureError(f"{path}: time runs back at line {index + 2}")
 
 
 def sampled(times, columns, scan, row, path):
@@ -106,7 +107,7 @@ def sampled(times, columns, scan, row, path):
         if moment - start > scan.slot - BEFORE_EDGE or end - moment > scan.slot:
             raise MeasureError(f"{path}: the run skips from {start:.6g} to {end:.6g} s "
                                f"across row {row}'s sample in frame {frame}")
-        fraction = (moment - start) / (end - start)
+        fraction = (moment - start) / (end - start) if end > start else 1.0
         values = [column[index - 1] + fraction * (column[index] - column[index - 1]) for column in columns]
         samples.append((moment, *values))
     return samples
