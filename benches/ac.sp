@@ -26,6 +26,7 @@ Ltrim xdut.xb.trim servo_level 1e18
 Vservo servo_level vdd -1.26
 Eti ti_hold 0 xdut.tref 0 1
 Lti ti_hold xdut.ti 1e18
+Iti 0 xdut.ti dc 0 ac 0
 
 .include $ROOT/benches/channel.nodeset
 
@@ -109,5 +110,16 @@ meas ac gain_vv find vm(out) at=1k
 let corner_level = gain_db - 3
 meas ac f_hp_hz when gain=corner_level rise=1
 meas ac f_lp_hz when gain=corner_level fall=last
+
+* ti's own time constant: its impedance, driven by a current with the input off
+alter vin acmag = 0
+alter iti acmag = 1
+ac dec 20 1k 100meg
+let ti_z = vdb(xdut.ti)
+meas ac ti_z_db find ti_z at=1k
+let ti_corner = ti_z_db - 3
+meas ac ti_pole_hz when ti_z=ti_corner fall=1
+let ti_tau = 1e6 / (2 * pi * ti_pole_hz)
+echo "ti_tau_us = $&ti_tau"
 .endc
 .end

@@ -55,6 +55,10 @@ def read(path):
 def is_node(name):
     if "#" in name or name.startswith("n.") or name.endswith(".dt"):
         return False
+    # The kit's cap_cmim has a node of its own behind 55 mOhm. A planted fault that removes an
+    # array leaves such a guess on a missing node, which ngspice refuses as a syntax error.
+    if name.rsplit(".", 1)[-1].isdigit():
+        return False
     return name not in SOURCE_NODES
 
 

@@ -13,8 +13,10 @@ Channel settle testbench: two rows handed over on a column of 16, 15 pF at out
 .param late = 2n
 .param stress = 20n
 .param stress_cases = 0
+* the 20 ns cases need 20 ns steps
+.param step = 100n
 .csparam stop_time = {stress_cases > 0 ? scan + 10 * slot : scan + 6 * slot}
-.csparam max_step = {stress_cases > 0 ? 20n : 100n}
+.csparam max_step = {step}
 
 Vdd vdd 0 {vdd}
 Vrows vdd_rows 0 {vdd}
@@ -35,7 +37,7 @@ Vinb in_b 0 dc 0 pwl(0 0 0.2u 0 0.21u 0)
 * (the long configuration) 20 ns late and 20 ns early follow.
 Vsc select_c 0 pwl(0 1 {lead-edge/2} 1 {lead+edge/2} 0)
 .if (stress_cases > 0)
-Vsa select_a 0 pwl(
+Vsa scan_a 0 pwl(
 + 0 0 {lead-edge/2} 0 {lead+edge/2} 1
 + {lead+long-edge/2} 1 {lead+long+edge/2} 0
 + {scan-edge/2} 0 {scan+edge/2} 1
@@ -48,7 +50,7 @@ Vsa select_a 0 pwl(
 + {scan+7*slot-edge/2} 1 {scan+7*slot+edge/2} 0
 + {scan+8*slot-stress-edge/2} 0 {scan+8*slot-stress+edge/2} 1
 + {scan+9*slot-edge/2} 1 {scan+9*slot+edge/2} 0)
-Vsb select_b 0 pwl(
+Vsb scan_b 0 pwl(
 + 0 0 {lead+long-edge/2} 0 {lead+long+edge/2} 1
 + {scan-edge/2} 1 {scan+edge/2} 0
 + {scan+slot-edge/2} 0 {scan+slot+edge/2} 1
@@ -61,7 +63,7 @@ Vsb select_b 0 pwl(
 + {scan+8*slot-edge/2} 1 {scan+8*slot+edge/2} 0
 + {scan+9*slot-stress-edge/2} 0 {scan+9*slot-stress+edge/2} 1)
 .else
-Vsa select_a 0 pwl(
+Vsa scan_a 0 pwl(
 + 0 0 {lead-edge/2} 0 {lead+edge/2} 1
 + {lead+long-edge/2} 1 {lead+long+edge/2} 0
 + {scan-edge/2} 0 {scan+edge/2} 1
@@ -70,7 +72,7 @@ Vsa select_a 0 pwl(
 + {scan+3*slot-edge/2} 1 {scan+3*slot+edge/2} 0
 + {scan+4*slot-late-edge/2} 0 {scan+4*slot-late+edge/2} 1
 + {scan+5*slot-edge/2} 1 {scan+5*slot+edge/2} 0)
-Vsb select_b 0 pwl(
+Vsb scan_b 0 pwl(
 + 0 0 {lead+long-edge/2} 0 {lead+long+edge/2} 1
 + {scan-edge/2} 1 {scan+edge/2} 0
 + {scan+slot-edge/2} 0 {scan+slot+edge/2} 1
@@ -79,6 +81,16 @@ Vsb select_b 0 pwl(
 + {scan+4*slot-edge/2} 1 {scan+4*slot+edge/2} 0
 + {scan+5*slot-late-edge/2} 0 {scan+5*slot-late+edge/2} 1)
 .endif
+* The scan drives the rows' selects from the lists above. A reference run
+* instead selects one of the two rows from the channel's row hand-over on
+* and keeps it selected to the end.
+Vref select_ref 0 pwl(0 0 {lead-edge/2} 0 {lead+edge/2} 1)
+Vscan scan 0 1
+Vhold_a hold_a 0 0
+Vhold_b hold_b 0 0
+Bsela_row select_a 0 v = v(scan) * v(scan_a) + v(hold_a) * v(select_ref)
+Bselb_row select_b 0 v = v(scan) * v(scan_b) + v(hold_b) * v(select_ref)
+
 Bselnc sel_nc 0 v = v(vcas) + (v(vdd) - v(vcas)) * (1 - v(select_c))
 Bselc sel_c 0 v = v(vcas) + (v(vdd) - v(vcas)) * v(select_c)
 Bselna sel_na 0 v = v(vcas) + (v(vdd_rows) - v(vcas)) * (1 - v(select_a))
@@ -129,8 +141,10 @@ Lti ti_hold xdut.ti 1e8
 .include $ROOT/benches/channel.nodeset
 .include $ROOT/benches/scan.nodeset
 
-* without a shunt at every node the transient stops at a hand-over with its
-* step too small; 1e12 Ohm on M0's gate node is a 14 s time constant
+* Without a shunt at every node the transient stops at a hand-over with its
+* step too small. The shunts on the gate and inside Cin's units draw more
+* than the gate's inductor gives once an input step moves the gate, so a
+* held row drifts by about 10 uV/us at out. The reference runs cancel it.
 .options rshunt=1e12
 
 .control
@@ -196,6 +210,9 @@ let shift_v = scanned_out - $level
 set shift = "$&shift_v"
 echo "scan_shift_v = $shift"
 
+* only what the post script reads is kept
+save out select_a select_b @n.xdut.xc.xmx_0.nsg13_hv_pmos[ids]
+
 * cases: row A's and row B's outputs, then the input steps that put them there
 set wr_singlescale
 set wr_vecnames
@@ -222,10 +239,29 @@ repeat 3
   let out_v = v(out)
   let select_a = v(select_a)
   let select_b = v(select_b)
+  let mx_ua = 1e6 * @n.xdut.xc.xmx_0.nsg13_hv_pmos[ids]
   let gain = out_v * 0 + $gain
   let step_a = out_v * 0 + $step_a
   let step_b = out_v * 0 + $step_b
-  wrdata settle_{$case}.txt out_v select_a select_b gain step_a step_b
+  wrdata settle_{$case}.txt out_v select_a select_b mx_ua gain step_a step_b
+
+  * references: row A, then row B, holding the column throughout
+  alter vscan dc = 0
+  alter vhold_a dc = 1
+  tran 20n $&const.stop_time 0 $&const.max_step
+  let out_v = v(out)
+  let select_a = v(select_a)
+  let select_b = v(select_b)
+  wrdata settle_{$case}_a.txt out_v select_a select_b
+  alter vhold_a dc = 0
+  alter vhold_b dc = 1
+  tran 20n $&const.stop_time 0 $&const.max_step
+  let out_v = v(out)
+  let select_a = v(select_a)
+  let select_b = v(select_b)
+  wrdata settle_{$case}_b.txt out_v select_a select_b
+  alter vhold_b dc = 0
+  alter vscan dc = 1
   setplot const
 end
 .endc

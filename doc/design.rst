@@ -145,14 +145,14 @@ Every finger is an instance of its own. Currents are ratios of ibias
      - 26 x 0.5/50 rppd
      - 660 kOhm at typical, so k x Rt is about 6.6 MOhm
    * - conveyor.rc, cc
-     - 9 x 0.5/50 rppd, 4 x 5 units of 13 um
-     - 229 kOhm and 5.1 pF, from the loop's poles over the range of Mx's current (see Conveyor loop)
+     - 9 x 0.5/50 rppd, 1 x 5 units of 13 um in a dummy ring
+     - 229 kOhm and 1.27 pF, so that the loop crosses at least 0.7 MHz at tt with out at the bottom of the range (see Conveyor loop)
    * - conveyor.cti
-     - 2 x 2 units of 8 um
-     - 0.4 pF at ti, so that Rt times the node's capacitance is about 0.3 us
+     - 2 x 2 units of 6.5 um
+     - 0.26 pF at ti, so that the node's time constant is at most 0.25 us at slow (ac testbench's ti_tau_us)
    * - conveyor.follower, follower_source
-     - 40/0.5, 24 fingers of pb
-     - 12 uA, set by slewing 15 pF over the declared range in 2.7 us
+     - 40/0.5, 32 fingers of pb
+     - 16 uA, so that 15 pF slews over the declared range in 2.0 us and settles within the slot (see Settling)
    * - conveyor.tref_top, tref_bottom
      - 150 and 100 x 0.5/50 rppd
      - 0.4 vdd at 0.5 uA
@@ -456,8 +456,9 @@ Noise
 -----
 
 From `signoff sim signoff/channel.toml noise --schematic --corner CORNER
---samples 0`, the figures of the same .ci/run as the ac table. The shares are each device group's part of vin_uvrms, read
-from ngspice's integrated noise by verlay/measure/noise.py.
+--samples 0`, the figures of the sign-off run signoff-2026-12-24 (see
+"Evaluation time"). The shares are each device group's part of vin_uvrms,
+read from ngspice's integrated noise by verlay/measure/noise.py.
 
 .. list-table::
    :header-rows: 1
@@ -488,9 +489,9 @@ from ngspice's integrated noise by verlay/measure/noise.py.
      - 3.33
      -
    * - vin_sampled_uvrms, 10 Hz to 10 MHz over the midband gain
-     - 19.4
-     - 18.0
-     - 21.2
+     - 19.9
+     - 18.6
+     - 21.5
      - at most 10 (stretch)
 
 M3 is the largest share. Its gate line comes from a plain diode of two
@@ -498,13 +499,20 @@ fingers, whose noise the 1:10 ratio multiplies by ten into the column. A
 first version fed M3's reference through a PMOS mirror from the pb line,
 and that gave 17.8 uVrms at tt, almost all of it the 4/2 PMOS diodes'
 flicker noise multiplied into the column. vin_sampled_uvrms misses its
-stretch row. The transimpedance node's own pole sits near 0.5 MHz with Cti,
-but the output's 3 dB point (f_lp_hz) lands at 0.76 to 0.99 MHz because the
-conveyor's compensation zero lifts the response above the node's pole, and
-the folded noise is the white noise of M1, M3 and Mx over that band. With
-Cti and the first compensation (Rc 153 kOhm, Cc 1 pF) the figure was 15.9
-to 18.6 uVrms, without Cti about 30 uVrms, and with the conveyor's first
-2 uA tail 21.5, 19.7 and 23.6 uVrms.
+stretch row. The folded noise is the white noise of M1, M3 and Mx over the
+output's bandwidth, and the transimpedance node's pole sets that
+bandwidth. Settling needs the node's time constant at most 0.25 us at slow,
+and Cti came down from 2 x 2 units of 8 um to 6.5 um for it. The ac
+testbench now gives ti_tau_us of 0.199, 0.224 and 0.175 us at tt, slow and
+fast (0.273, 0.319 and 0.232 us with the 8 um units), and the output's
+3 dB point moved from 0.83, 0.73 and 0.96 MHz to 1.10, 0.99 and 1.24 MHz.
+vin_sampled_uvrms rose with it, from 19.4, 18.0 and 21.2 to 19.9, 18.6 and
+21.5 uVrms. That is 3 %, far less than the square root of the ratio of the
+3 dB points (15 %). vin_uvrms, which
+stops at 10 kHz, did not move. With Cti and the first compensation (Rc
+153 kOhm, Cc 1 pF) the figure was 15.9 to 18.6 uVrms, without Cti about
+30 uVrms, and with the conveyor's first 2 uA tail 21.5, 19.7 and
+23.6 uVrms.
 
 At 70 C (`signoff sim signoff/channel.toml noise --schematic --corner
 tt,slow,fast --samples 0 --at temp=70`, run on 2026-12-23, outside CI)
@@ -627,76 +635,109 @@ Conveyor loop
 The conveyor's loop runs from the column through the input pair to Mx's
 gate (gx), through Mx back onto the column. Its two main poles are gx and
 the column, which carries the drains of 16 rows' M2, M3 and the trim, the
-pair's input and 0.4 pF of wire. Rc and Cc from gx to the column split them,
-and Rc must exceed 1/gm of Mx for its zero to lie in the left half-plane.
-Mx carries 0.5 uA at the operating point and 0.33 to 0.73 uA over the
-declared output range, so 1/gm of Mx runs from about 55 to 170 kOhm. The
-reference design's 2.86 kOhm and 1 pF therefore leave the zero in the right
+pair's input and 0.4 pF of wire. Rc and Cc from gx to the column split them.
+The zero of the series pair sits at 1 / (2 pi Cc (Rc - 1/gm_x)), so Rc must
+exceed 1/gm of Mx for it to lie in the left half-plane, and it moves with
+Mx's current. Mx carries 0.5 uA at the operating point and 0.33 to 0.73 uA
+over the declared output range, so 1/gm of Mx runs from about 100 to
+180 kOhm (gm_x 5.6 to 10.2 uS, section "Hand calculations"). The reference
+design's 2.86 kOhm and 1 pF therefore leave the zero in the right
 half-plane at every point of the range.
 
-A first choice of 153 kOhm and 1 pF puts the zero in the left half-plane
-at the operating point only. The hand model (Hand calculations, below)
-gives 44 degrees at the operating point and 13 degrees with out at 0.95 V
-at tt, and the loop testbench gave 49 and 19 degrees at slow and 34 and 2
-degrees at fast (`signoff sim signoff/channel.toml loop --schematic
---corner CORNER --samples 0` with that compensation). Raising Rc to
-229 kOhm puts the zero in the left half-plane over the whole range, and Cc
-of 5.1 pF brings the crossing down to where the column's pole and Rc's pole
-against gx leave enough phase. With the pair's first tail of 2 uA that gave
-64.5, 60.0 and 70.3 degrees at tt, slow and fast, each at the top of the
-range, with the loop crossing near 3 MHz.
-
-The settle testbench then showed that a 2 uA tail cannot stay. While the
-pair slews, its tail current flows through Cc into the column, and 2 uA
-outruns Mx's least current, so Mx is cut off and col recovers only at the
-net 0.34 uA (section "Scanning"). The tail is now 0.5 uA, which lowers the
-pair's gm four times and the crossing with it. Rc and Cc were kept, and the
-figures with the 0.5 uA tail, from the same command:
+The compensation is Rc = 229 kOhm (9 rppd segments of 0.5 x 50 um) and
+Cc = 1.27 pF (1 x 5 MIM units of 13 um in a dummy ring). The slot sets the
+targets: the loop must return the column well inside 3.125 us after a
+hand-over, so it must cross at least 0.7 MHz at tt and 0.6 MHz at slow with
+out at the bottom of the range, where Mx carries least, keep 60 degrees
+at every corner and range point, and leave no closed-loop pole-zero pair
+slower than 0.3 us. With the pair's tail at 0.5 uA, 1.27 pF puts the
+crossing at 0.7 to 1.25 MHz over the range. Rc is kept at 229 kOhm so that the zero lies above the
+crossing at the bottom of the range (2.2 MHz at tt) and near it at the top
+(1.0 MHz at tt, 0.8 MHz at slow), where the margin is largest anyway. The
+figures from `signoff sim signoff/channel.toml loop --schematic --corner
+tt,slow,fast --samples 0`, as run by the sign-off of this design (run
+signoff-2026-12-24, see "Evaluation time"):
 
 .. list-table::
    :header-rows: 1
 
-   * - Case (Mx current)
+   * - Range point (Mx current at tt, slow, fast)
      - tt
      - slow
      - fast
-   * - pm_deg at ti = tref (Mx 0.51, 0.49, 0.53 uA)
-     - 119.3
-     - 126.2
-     - 112.6
-   * - pm_deg with out at 0.95 V (Mx 0.34, 0.33, 0.35 uA)
-     - 100.0
-     - 107.1
-     - 92.8
-   * - pm_deg with out at 3.1 V (Mx 0.69, 0.65, 0.73 uA)
-     - 131.1
-     - 138.2
-     - 123.9
-   * - pm_deg, the worst
-     - 100.0
-     - 107.1
-     - 92.8
+   * - pm_deg with out at 0.95 V (0.340, 0.335, 0.345 uA)
+     - 75.4
+     - 81.6
+     - 68.6
+   * - pm_deg at ti = tref (0.510, 0.491, 0.533 uA)
+     - 93.6
+     - 97.7
+     - 87.7
+   * - pm_deg with out at 3.1 V (0.685, 0.651, 0.727 uA)
+     - 102.2
+     - 103.4
+     - 97.3
+   * - ugf_hz with out at 0.95 V (MHz)
+     - 0.735
+     - 0.699
+     - 0.793
    * - ugf_hz at ti = tref (MHz)
-     - 0.25
-     - 0.25
-     - 0.26
+     - 0.930
+     - 0.918
+     - 0.978
+   * - ugf_hz with out at 3.1 V (MHz)
+     - 1.179
+     - 1.251
+     - 1.179
    * - gm_db, the least (dB)
-     - 27.7
-     - 26.9
-     - 28.5
+     - 26.8
+     - 26.1
+     - 27.4
 
-The worst case is now the bottom of the range. The loop is overdamped, and
-its crossing near 0.25 MHz is slow against a 3.125 us slot, which the
-settle testbench shows. Rc and Cc should be chosen again for the smaller
-tail in the sizing step. The loop testbench alone adds a 1e12 Ohm shunt at
-every node (rshunt), without which its operating point at the bottom of the
-range at tt did not converge.
+The crossing targets are met with little room at tt (0.735 against
+0.7 MHz) and more at slow (0.699 against 0.6 MHz), and the least margin is
+68.6 degrees at fast with out at the bottom. The hand model in "Hand
+calculations" gives the zero at each of these points (2.19, 1.25 and
+1.01 MHz at tt, 0.81 MHz at slow's top) and its crossing within 6 % of the
+testbench. Its slowest closed-loop pole lies at 0.31 to 0.37 us at the top
+of the range at tt and slow and at slow's operating point, about a factor
+of two below the zero rather than beside it, so it is not a pole-zero
+pair with a small residue but part of the loop's main response. The settle
+testbench judges what the loop leaves in the slot (section "Settling").
 
-pm_deg is the worst of the three cases, as the row phase_margin takes it.
-The gain margin is read at the phase's crossing of -180 degrees above the
-unity-gain frequency. Below about 10 kHz the loop gain exceeds 60 dB, and
-the two AC runs of Tian's method lose the precision to place its phase, so
-the testbench sweeps from 10 kHz.
+The history of the choice is kept because each step failed for a reason
+that still constrains it. A first choice of 153 kOhm and 1 pF put the zero
+in the left half-plane at the operating point only. The hand model of the
+time gave 44 degrees at the operating point and 13 degrees with out at
+0.95 V at tt, and the loop testbench 49 and 19 degrees at slow and 34 and
+2 degrees at fast. Raising Rc to 229 kOhm put the zero in the left
+half-plane over the whole range, and Cc of 5.1 pF (4 x 5 units of 13 um)
+brought the crossing down to where the column's pole and Rc's pole against
+gx left enough phase. With the pair's first tail of 2 uA that gave 64.5,
+60.0 and 70.3 degrees at tt, slow and fast, with the loop crossing near
+3 MHz. The settle testbench then showed that a 2 uA tail cannot stay.
+While the pair slews, its tail current flows through Cc into the column,
+and 2 uA outran Mx's least current, so Mx was cut off and col recovered
+only at the net 0.34 uA (section "Scanning"). The tail came down to
+0.5 uA, which lowered the pair's gm four times. With Cc still at 5.1 pF
+the loop crossed at 0.25 MHz and the zero fell to 136 kHz, below it, and
+the margin was 100.0, 107.1 and 92.8 degrees at the bottom of the range.
+That loop was overdamped and slow, and left 19 to 46 % in the settle
+testbench's skewed hand-overs. Cutting Cc four times to 1.27 pF restored
+the crossing without raising the tail again.
+
+The planted fault cc_removed (tests/faults/cc_removed.patch) removes Cc.
+On a copy of the repository the loop testbench then gives -8.9 degrees at
+tt (crossing at 3.0 MHz), and signoff/channel.toml lists it as a
+[[fault]] that must fail phase_margin.
+
+pm_deg is the worst of the three range points, as the row phase_margin
+takes it. The gain margin is read at the phase's crossing of -180 degrees
+above the unity-gain frequency. Below about 10 kHz the loop gain exceeds
+60 dB, and the two AC runs of Tian's method lose the precision to place
+its phase, so the testbench sweeps from 10 kHz. The loop testbench alone
+adds a 1e12 Ohm shunt at every node (rshunt), without which its operating
+point at the bottom of the range at tt did not converge.
 
 Scanning
 --------
@@ -730,16 +771,28 @@ row B for a frame (50 us), then the two alternate a slot (3.125 us) at a
 time, six slots with the new row's edge on time, 2 ns late and 2 ns early,
 in both orders. With stress_cases = 1, which signoff/channel_long.toml sets
 (make long, not CI), four more slots follow with the edge 20 ns late and
-20 ns early. The inputs are stepped at
-0.2 us by the amount that puts each row's output where the case wants it,
-less the selection's shift, which a short run with row A selected measures
-first (scan_shift_v). The cases put row A at 3.1 V and row B at 0.95 V
-(full), both 50 mV apart near the top (3.05 and 3.1 V) and near the bottom
-(1.0 and 0.95 V). The post script (verlay/measure/settle.py) finds the
-hand-overs from the selects, takes each row's settled output from its
-longest slot and judges every short slot 5 ns before the next edge against
-that case's own step. A step that misses gain times the input step by more
+20 ns early, and the maximum step drops from 100 to 20 ns (parameter
+step). The inputs are stepped at 0.2 us by the amount that puts each row's
+output where the case wants it, less the selection's shift, which a short
+run with row A selected measures first (scan_shift_v). The cases put row A
+at 3.1 V and row B at 0.95 V (full), both 50 mV apart near the top (3.05
+and 3.1 V) and near the bottom (1.0 and 0.95 V).
+
+Each case runs three times: the scan, and two reference runs in which row
+A or row B is selected from the channel's hand-over at 1 us to the end,
+with the same input steps. The post script (verlay/measure/settle.py)
+finds the hand-overs from the selects and judges every short slot 5 ns
+before the next edge, against the new row's reference at the same instant
+and relative to the difference of the two references there. A row's own
+drift therefore cancels, and whatever the hand-overs leave in the shared
+column, conveyor and output stage counts in full, including memory that
+outlasts a slot. The script also prints the steepest drift of a reference
+over the judged slots (drift_uv_per_us at out) and Mx's least current from
+each judged hand-over's first edge to its judged instant (mx_min_ua). A
+step between the references that misses gain times the input step by more
 than 20 % fails the run.
+
+Figures of the sign-off run (run signoff-2026-12-24, 100 ns steps):
 
 .. list-table::
    :header-rows: 1
@@ -749,62 +802,190 @@ than 20 % fails the run.
      - slow
      - fast
    * - error_pct_full (%)
-     - 8.5
-     - 8.9
-     - 7.4
+     - 0.577
+     - 0.834
+     - 0.322
    * - error_pct_small_top (%)
-     - 18.5
-     - 25.3
-     - 13.1
+     - 0.262
+     - 0.954
+     - 0.362
    * - error_pct_small_bottom (%)
-     - 31.5
-     - 45.8
-     - 19.0
+     - 0.526
+     - 0.316
+     - 0.590
+   * - error_pct, the worst (%)
+     - 0.577
+     - 0.954
+     - 0.590
    * - idle_frame_error_pct (%)
-     - 10.0
-     - 14.1
-     - 7.4
-   * - stress_error_pct, 20 ns (%)
-     - 1213
-     - 1408
-     - 1077
+     - 0.081
+     - 0.169
+     - 0.060
+   * - mx_min_ua (uA)
+     - 0.0969
+     - 0.0952
+     - 0.0982
+   * - drift_uv_per_us, the steepest (uV/us)
+     - -10.0
+     - 9.1
+     - -14.0
    * - step_v_full (V)
-     - -2.127
-     - -2.121
-     - -2.131
+     - -2.125
+     - -2.116
+     - -2.129
 
-The figures come from `signoff sim signoff/channel.toml settle --schematic
---corner tt,slow,fast --samples 0 -j 3` with all ten slots and 20 ns steps
-(10.5 minutes on three cores), before the stress cases moved. The
-transients use Gear integration. The 20 ns cases need steps of at most
-20 ns, because with 100 ns steps, or with trapezoidal integration, they now
-and then stopped a run with its time step too small; the same run with
-trapezoidal integration and 20 ns steps agreed within 2 % of each figure.
-Without them the testbench runs with 100 ns steps in 5 minutes a corner,
-and at tt it gives 31.75 % (small_bottom), 18.17 % (small_top), 8.42 %
-(full) and 9.68 % (idle frame) against 31.5, 18.5, 8.5 and 10.0 % above.
-The worst case gives 45.77 % at slow and 18.78 % at fast against 45.8 and
-19.0 %
-(`signoff sim signoff/channel.toml settle --schematic --corner
-tt,slow,fast --samples 0 -j 3`, run on 2026-12-23 at the commit that moved
-the stress cases). The settle row is missed by far either way, and the
-question of how fine the step must be for a figure near 1 % is left to the
-testbench's next revision. At every corner the worst case is the small
-step near the bottom, handed from B to A with the new row 2 ns early, and
-the row settle (at most 1 %) is missed by far, worst at slow (45.8 %).
-Two things are behind it. A 2 ns gap or
-overlap puts about 20 fC on the column, which the mirror turns into 0.2 pC
-on ti, and out swings by about 0.2 V. The conveyor's loop, which crosses
-at 0.25 MHz since the pair's tail came down to 0.5 uA (section "Conveyor
-loop"), then takes microseconds to bring the column back, with a slow tail
-that even the on-time hand-overs show (3 to 6 % of a 50 mV step). With the
-first 2 uA tail the full-range case gave 79 % at tt: the pair's slewing
-current, flowing through Cc into the column, cut Mx off, and col came back
-only at the net 0.34 uA that M3 sinks beyond the row, over 5 to 10 us; the
-simulator also stopped in that recovery. The conveyor needs a faster loop
-whose compensation current cannot outrun Mx, which is the sizing step's
-work. The 20 ns cases rail ti, and out has not come back by the end of the
-slot.
+The worst case is the full range from B to A with the new row 2 ns early
+at tt, the small step near the top from A to B 2 ns late at slow, and the
+small step near the bottom from A to B 2 ns early at fast. The settle row
+(at most 1 %) is met at every corner, with 0.046 % to spare at slow.
+Mx's least current comes in the full-range case when out falls (A to B),
+0.3 us after the hand-over, where Mx must drop from 0.69 to 0.34 uA and
+undershoots. It misses the project's stretch row of 0.1 uA by 3 to 5 %
+(listed on signoff/pending).
+
+The figures of the first schematic (5.1 pF, 12 uA follower, references
+taken from the long slots) were 8.5, 8.9 and 7.4 % on the full range and
+31.5, 45.8 and 19.0 % at worst. The small-step cases came down with Cc
+(section "Conveyor loop"). With the 12 uA follower and the new loop the
+small steps gave 0.16 to 0.30 % at tt and slow, but the full range still
+gave 2.34 % at tt and 2.58 % at slow (`signoff sim signoff/channel.toml
+settle --schematic --corner tt,slow,fast --samples 0` on the work tree with
+follower_source = 24; fast stopped in its servo search and gave no
+figure).
+
+Output stage
+^^^^^^^^^^^^
+
+When out rises, the follower's PMOS turns off and the current source alone
+lifts 15 pF. With 12 uA that is 0.8 V/us, so 2.15 V takes 2.7 us and leaves
+no time to settle. While out slews, the follower's gate sits over a well
+tied to out, so its gate capacitance carries about 0.1 pF times the slew
+rate into ti, and ti stands about 75 mV above its final level when out
+arrives (a probe of the full case at tt that saved ti and the devices'
+currents). out then overshoots by about 50 mV and comes back with ti's time
+constant. We ran the full-range case through the settle testbench with
+three output stages, in copies of the repository:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output stage
+     - error_pct_full, tt / slow / fast (%)
+     - idd_ua, tt / slow / fast (uA)
+   * - follower, 12 uA (24 units of pb)
+     - 2.34 / 2.58 / none
+     - 34.7 / 34.5 / 35.0
+   * - follower, 16 uA (32 units)
+     - 0.576 / 0.834 / 0.322
+     - 38.7 / 38.5 / 39.1
+   * - follower, 16 uA, follower 20/0.5 um instead of 40/0.5 um
+     - not run / 0.914 / not run
+     - not run
+   * - follower, 18 uA (36 units)
+     - 0.666 / 1.201 / 0.445
+     - 40.8 / 40.5 / 41.1
+   * - class-AB pull-up, 6 uA
+     - none / 0.968 / none
+     - 28.7 / 28.4 / 29.0
+
+The 18 uA follower slews faster but overshoots more (out reaches 3.24 V
+at slow for a 3.10 V target) and rings back below the target by the end of
+the slot, and it takes the supply past 40 uA. The class-AB pull-up is the
+plan's probe drawn in a copy: the follower's drain into an NMOS diode of
+10/1 um, its swing coupled through 2 pF (2 x 4 MIM units of 13 um) onto
+the gate of the pull-up, which is biased from pb through 197 rppd
+segments of 0.5 x 100 um (about 10 MOhm). It lifts the full range within
+1.5 us, but its coupled gate then recovers with about 20 us, and in the
+six alternating full-range slots after the frame it left +0.97, +0.95 and
++0.94 % in each rise (B to A) and -0.14, -0.10 and -0.06 % in each fall at
+slow, a history residue that stays from slot to slot. Its operating point
+did not converge at tt until its new nodes had a nodeset, and at fast the
+settle testbench's servo search had not finished after 12 minutes when we
+stopped it, so its settling was judged at slow alone. The 16 uA follower is the better of the two and is now in
+design/channel.toml. It draws 4 uA more, which the supply row still holds
+(39.1 uA at fast against 40). The follower is now sized by its slew and by
+its gate's charge into ti, and any stage that slews faster must keep that
+charge in mind.
+
+Drift and ripple
+^^^^^^^^^^^^^^^^
+
+Every reference drifts at about 9 to 14 uV/us at out, away from the middle of
+the range for a row held near the top and towards it for a row near the
+bottom. Four reference runs of row A in the full case at tt (in a copy of
+the run folder, one run each) show where it comes from: with its input
+step the drift was -10.03 uV/us, without the step -0.25 uV/us, with row
+A's gate inductor made 100 times larger -10.04 uV/us, and with the
+testbench's rshunt raised from 1e12 to 1e14 Ohm -0.36 uV/us. It is
+therefore the testbench's shunt and not a current of the row. rshunt puts
+1e12 Ohm from every node to ground, and besides the gate itself the node
+inside each of Cin's 64 MIM units sits at the gate's potential (the kit's
+cap_cmim has 55 mOhm in series with its capacitor). The operating point
+holds the gate with an inductor whose current matches these shunts, and
+once the input step moves the gate by about 1 mV they draw more than the
+inductor gives, so the gate relaxes. The
+reference runs cancel the drift, so it does not enter the figures. It is
+printed so that a change of the testbench that adds a real drift shows.
+
+What is left of a reference after a straight line is fitted over the
+judged slots is a ripple of 1.3 to 7.7 uVpp with periods of 1.3 to 7.5 us,
+which changes from run to run with the maximum step (100, 50 and 20 ns at
+tt). It is numerical, the integrator's error at each change of step
+exciting the loop's own modes, and at 7.7 uV it is at most 0.017 % of a
+46 mV step.
+
+Time step
+^^^^^^^^^
+
+The settle row is met with 100 ns steps in CI. The same runs with 50 ns
+steps (`signoff sim signoff/channel.toml settle --schematic --corner
+tt,slow --samples 0 --at step=50n`) and the long configuration's 20 ns
+steps (`signoff sim signoff/channel_long.toml settle --schematic --corner
+tt,slow,fast --samples 0`, which judges the same six slots before its
+20 ns ones) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (%)
+     - tt, 100 / 50 / 20 ns
+     - slow, 100 / 50 / 20 ns
+     - fast, 100 / 20 ns
+   * - error_pct_full
+     - 0.577 / 0.528 / 0.501
+     - 0.834 / 0.739 / 0.718
+     - 0.322 / 0.279
+   * - error_pct_small_top
+     - 0.262 / 0.257 / 0.291
+     - 0.954 / 0.844 / 0.761
+     - 0.362 / 0.164
+   * - error_pct_small_bottom
+     - 0.526 / 0.639 / 0.576
+     - 0.316 / 0.592 / 0.448
+     - 0.590 / 0.312
+   * - idle_frame_error_pct
+     - 0.081 / 0.352 / 0.347
+     - 0.169 / 0.391 / 0.099
+     - 0.060 / 0.013
+   * - mx_min_ua (uA)
+     - 0.0969 / 0.0970 / 0.0969
+     - 0.0952 / 0.0961 / 0.0959
+     - 0.0982 / 0.0983
+
+The row is met at every step and corner, and the worst figure falls from
+0.954 % at 100 ns to 0.761 % at 20 ns (slow). The 100 ns figures are not
+within a tenth of the limit of the 20 ns ones, though: they differ by up to
+0.28 % (small_bottom at fast) and the frame's slot by 0.27 % at tt, in no
+steady direction between the cases. The small steps are judged to about
+50 uV at out, 50 nV at the gate, and each hand-over's transient is
+integrated differently at each step. A sign-off at 20 ns would cost about
+four times the settle testbench's share, so this stays open on
+signoff/pending (verlay:study:settle_step) with these figures, and the
+margin at slow (0.046 % at 100 ns) is smaller than the step's effect.
+
+The 20 ns stress cases of the long configuration give 438, 2798 and
+2042 % at tt, slow and fast against the stretch row's 1 %. A 20 ns gap or
+overlap rails ti, and out has not come back by the end of the slot.
 
 .. include:: design_settle_check.rst
 
@@ -1153,97 +1334,89 @@ Hand calculations
 
 .. include:: design_hand.rst
 
-The hand model of the loop above was made for the first compensation
-(153 kOhm and 1 pF), and the loop testbench confirmed its finding.
+The hand model of the loop above is made for the present compensation
+(229 kOhm and 1.27 pF). Its figures for the first compensation (153 kOhm
+and 1 pF), quoted in "Conveyor loop", came from an earlier form of the
+same deck.
 
 Evaluation time
 ---------------
 
-One whole evaluation of the channel's testbenches, `taskset -c 0,1 signoff
-run signoff/channel.toml` in the work tree on 2026-12-23 with the
-testbenches of this commit, took 2107 s of wall time on two cores, with
-signoff running two simulations at a time (69.5 minutes of user time, so
-both cores were busy throughout). The core time of each testbench comes
-from its run folders' file times (`python3 doc/runs/bench_times.py
-build/signoff/channel/spec`), to the second:
+The sign-off run of this design (run signoff-2026-12-24), `taskset -c 0,1
+signoff run signoff/channel.toml` in the work tree, took 61.1 minutes of
+wall time on two cores, 3641 s of it for the testbenches. It was not a
+clean timing: the other six cores ran the settle testbench's step study and
+the output-stage probes at the same time, and every testbench that did not
+change took about 1.5 times as long as in the previous table (spread 2043
+against 1309 s, recon 1316 against 848 s, loop 878 against 693 s). The core
+time of each testbench comes from its run folders' file times (`python3
+doc/runs/bench_times.py build/signoff/channel/spec`), to the second:
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - Core time (s)
-     - Per run (s)
+     - Core time (s), this run
+     - Core time (s), previous design, clean
      - Plan's share (s)
    * - ac at tt, slow and fast, and at 70 C
      - 6
+     - 45
      - 34
-     - 6
      - 500 with noise and thd
    * - ac, 40 mismatch samples at tt
      - 40
+     - 313
      - 213
-     - 5
      -
    * - noise
      - 3
+     - 31
      - 22
-     - 7
      -
    * - thd
      - 3
+     - 235
      - 158
-     - 53
      -
    * - loop
      - 3
+     - 878
      - 693
-     - 231
      - 700
-   * - settle, 100 ns steps, no 20 ns cases
+   * - settle, 100 ns steps, three runs a case
      - 3
-     - 835
-     - 278
+     - 2313
+     - 835 (one run a case)
      - 900
    * - spread, 40 mismatch samples at tt
      - 40
+     - 2043
      - 1309
-     - 33
      - 900
    * - reset
      - 3
      - 95
-     - 32
+     - 95
      - 300
    * - recon, 8 frames
      - 3
+     - 1316
      - 848
-     - 283
      - 600
    * - all
      - 104
+     - 7269
      - 4207
-     -
      - 4500
 
-The four planted faults of the layout step are not built, and each will
-rerun the row that catches it. From the table, input_area_quarter on
-vout_spread costs about 1,309 core-seconds (its 40 samples), cc_removed on
-phase_margin about 693 (the loop testbench), cap_array_tenth on gain about
-18 (three ac runs) and guard_ring_deleted only our layout rule, about 2,020
-together against the plan's 1,500. The channel's sign-off would then come
-to about 6,230 core-seconds, 52 minutes on two cores, against the plan's
-6,000. The clean-clone .ci/run of this commit took 35.8 minutes on two
-cores, of which the channel's sign-off took 2033 s and the rest
-(installation, builds, the unit tests and the primitives' sign-off) 113 s.
-With the faults' reruns the whole run would end near 53 minutes, inside the
-60 minutes, so the short forms are not shortened. The margin is thin.
-Spread and recon run over their shares, the rerun of the first sizing trials is not built, and
-on extracted netlists every testbench will be slower, so the budget stays
-on signoff/pending (verlay:study:ci_budget). The measured split, which
-replaces the plan's, is settle 850, spread 1,350, loop 700, ac with its
-samples, noise and thd 450, reset 100, recon 850 and the faults' reruns
-2,050 core-seconds, 6,350 in all.
+Settle now runs each case three times (the scan and two reference runs),
+and its share grows about as much. Scaled by the 1.5 of the other
+testbenches it would take about 1,500 core-seconds, against its share of
+900. The planted fault cc_removed reruns the loop testbench (about 700
+core-seconds). The clean-clone .ci/run is the figure to budget against,
+and the budget stays on signoff/pending (verlay:study:ci_budget).
 
 Two changes brought the whole .ci/run from the 62.3 minutes that the plan
 quotes to 35.8 minutes, with the reset and recon testbenches added. The
@@ -1258,4 +1431,9 @@ signoff/channel_long.toml` on the same day, took about 11 minutes a corner
 for the settle testbench with its 20 ns cases and 20 ns steps, and about
 11 minutes a corner for recon over 20 frames. Its six noise runs of 25
 frames took about 64 core-minutes each (section "Transient noise in the
-samples"), so make long needs about 7.5 core-hours in all.
+samples"), so make long needed about 7.5 core-hours in all. On the
+present design the settle testbench's long form runs three transients a
+case and took about 43 minutes a corner (`signoff sim
+signoff/channel_long.toml settle --schematic --corner tt,slow,fast`, three
+corners on three cores beside other runs), which brings make long to about
+9 core-hours.

@@ -1,29 +1,44 @@
-The gain, the noise shares of M1 and M0 and the conveyor loop at tt are
-worked here by hand from the operating point, with the usual small-signal
+The gain, the noise shares of M1 and M0 and the conveyor loop are worked
+here by hand from the operating point, with the usual small-signal
 formulas, and set beside the simulated figures. The operating point comes
 from doc/runs/channel_hand.sp, which biases the schematic channel as the ac
 testbench does (the same inductors, nodeset and secant search for the
-servo's level, which ends at trim = 2.050 V) and prints what the kit's
-models report for each device, summed over every finger or unit. doc/runs/channel_hand.py turns those numbers into the hand
-figures. Both are run from the project root after `python -m verlay.blocks`:
+servo's level, which ends at trim = 2.050 V at tt) and prints what the
+kit's models report for each device, summed over every finger or unit.
+doc/runs/channel_hand.py turns those numbers into the hand figures. Both
+are run from the project root after `python -m verlay.blocks`:
 
 ::
 
    mkdir -p build/hand && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hand/
-   (cd build/hand && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/channel_hand.sp) | grep '^[a-z0-9_]* = ' > build/hand/channel_hand.txt
-   python3 doc/runs/channel_hand.py build/hand/channel_hand.txt
+   (cd build/hand && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/channel_hand.sp) | grep '^[a-z0-9_]* = ' > build/hand/channel_hand_tt.txt
+   python3 doc/runs/channel_hand.py build/hand/channel_hand_tt.txt tt
 
-We call this run channel_hand below. The deck's own ac run gives 956.8 V/V
-at 1 kHz, the ac testbench's figure, so the two work at the same point. The
-simulated figures come from `signoff sim signoff/channel.toml ac --schematic
---corner tt --samples 0` (run ac) and the same command with noise (run
-noise).
+The deck's three .lib lines pick the corner. For slow, sed swaps their
+sections on the way into ngspice, and fast takes mos_ff, res_bcs and
+cap_bcs in the same way:
+
+::
+
+   (cd build/hand && sed 's/mos_tt/mos_ss/; s/res_typ/res_wcs/; s/cap_typ/cap_wcs/' ../../doc/runs/channel_hand.sp \
+     | PDK=ihp-sg13g2 ngspice -b) | grep '^[a-z0-9_]* = ' > build/hand/channel_hand_slow.txt
+   python3 doc/runs/channel_hand.py build/hand/channel_hand_slow.txt slow
+
+We call these runs channel_hand_tt, channel_hand_slow and
+channel_hand_fast below. They were made with the present compensation (Cc
+of five 13 um units in one row, Rc of nine rppd segments, Cti of 2 x 2
+units of 6.5 um) and the pair's 0.5 uA tail. The deck's own ac run gives
+956.8, 1068.8 and 842.5 V/V at 1 kHz at tt, slow and fast, the ac
+testbench's figures, so the deck and the testbenches work at the same
+point. The simulated figures come from
+`signoff sim signoff/channel.toml ac --schematic --corner tt --samples 0`
+(run ac) and the same command with noise (run noise).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Hand (channel_hand)
+     - Hand (channel_hand_tt)
      - Simulated
      - Hand / simulated
    * - gain at 1 kHz, a_in x gm1 x k x Rt x a_sf
@@ -47,7 +62,8 @@ noise).
      - 1.926 uVrms (noise)
      - 1.40
 
-Only tt was worked. The low-pass corner (f_lp) has no hand figure here.
+The gain and the noise were worked at tt only, and the loop at all three
+corners. The low-pass corner (f_lp) has no hand figure here.
 
 Gain
 ~~~~
@@ -64,7 +80,7 @@ make up Cpar.
    :header-rows: 1
 
    * - Part of the gate node
-     - Value (channel_hand)
+     - Value (channel_hand_tt)
    * - Cin
      - 9.916 pF
    * - M1, intrinsic cgg
@@ -81,7 +97,7 @@ make up Cpar.
 The deck's ac run reads v(g) / v(in) = 0.6964 at 1 kHz, the same. Without
 the Miller part a_in would be 0.707.
 
-The rest of the chain, from channel_hand:
+The rest of the chain, from channel_hand_tt:
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +190,7 @@ With the channel's f_hp (0.191 Hz in run ac) in place of the gate's own
 corner, the same formula gives 2.70 uVrms, 40 % above the simulation. The
 channel's 3 dB point is not the gate's corner. The column servo adds a
 second high-pass, and together the two put the channel's 3 dB point at
-0.191 Hz (0.1906 Hz at out in channel_hand's ac run) while the gate's own
+0.191 Hz (0.190 Hz at out in channel_hand_tt's ac run) while the gate's own
 corner is 0.097 Hz. M0's noise is shaped by the gate's corner alone. The
 budget rule of the channel architecture (Budgets), which takes M0's share
 from the high-pass corner, therefore overstates it by about 1.4 at this
@@ -183,24 +199,25 @@ point.
 Conveyor loop
 ~~~~~~~~~~~~~
 
-These are the figures that the loop testbench's pm_deg and ugf_hz are to be
-set against. channel_hand runs no loop simulation of its own. The loop is
-broken at the pair's input and modelled with three nodes: Mx's gate (gx), the node between Rc and Cc, and
-the column. The pair drives gx with the gm of one side, Mx drives the column
-with its own gm, and Rc with Cc joins gx to the column. The column carries
-16 rows and 0.4 pF of wire, as in the loop testbench. An idle row's M2 (gate
-at vdd) is taken from a lone M2 in the deck, held at M1's drain level and at
-col, and its drain adds 8.1 fF, like the selected row's.
+These are the figures that the loop testbench's pm_deg and ugf_hz are set
+against. The deck runs no loop simulation of its own. The loop is broken
+at the pair's input and modelled with three nodes: Mx's gate (gx), the node
+between Rc and Cc, and the column. The pair drives gx with the gm of one
+side, Mx drives the column with its own gm, and Rc with Cc joins gx to the
+column. The column carries 16 rows and 0.4 pF of wire, as in the loop
+testbench. An idle row's M2 (gate at vdd) is taken from a lone M2 in the
+deck, held at M1's drain level and at col, and its drain adds 8.1 fF, like
+the selected row's.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value (channel_hand)
+     - Value (channel_hand_tt)
      - Made of
    * - gm of the pair
-     - 18.59 uS
-     - one side, two fingers at 0.51 uA each
+     - 6.46 uS
+     - one side, two fingers at 0.127 uA each
    * - gm of Mx
      - 7.74 uS
      - at 0.509 uA, so 1/gm = 129.2 kOhm
@@ -208,72 +225,184 @@ col, and its drain adds 8.1 fF, like the selected row's.
      - 0.134 pF
      - gate capacitance of Mx and its ten copies (0.125 pF), drains of LB and of the pair
    * - R at gx
-     - 11.9 MOhm
+     - 39.8 MOhm
      - gds of LB and of the pair
    * - C at col
-     - 0.597 pF
-     - 16 rows' M2 drains 0.130 pF, M3's cascodes 0.026 pF, the pair's input 0.039 pF, the trim pair and MXC 0.002 pF, wire 0.4 pF
+     - 0.588 pF
+     - 16 rows' M2 drains 0.130 pF, M3's cascodes 0.026 pF, the pair's input 0.030 pF, the trim pair and MXC 0.002 pF, wire 0.4 pF
    * - R at col
      - 249 MOhm
      - each stack's output conductance (top gds over its cascode gain): trim pair 2.69 nS, M2 0.68 nS, M3 0.46 nS, MXC 0.19 nS
    * - Rc
-     - 152.3 kOhm
-     - six rppd segments, the kit's incremental value
+     - 228.5 kOhm
+     - nine rppd segments, the kit's incremental value
    * - Cc
-     - 0.992 pF
-     - nine cap_cmim units
+     - 1.278 pF
+     - five cap_cmim units of 13 um, in one row inside the dummy ring
 
-The usual two-stage estimates put the poles at 7.0 Hz (gx, split down by
-Cc) and 1.52 MHz (the column, gm_x Cc / (C_gx C_col + Cc (C_gx + C_col))),
-the zero at 6.93 MHz in the left half-plane (1 / (2 pi Cc (Rc - 1/gm_x)),
-with Rc 23 kOhm above 1/gm of Mx), and a third pole at 9.57 MHz from Rc
-against gx and the column in series. gm of the pair over Cc is 2.98 MHz.
-The mirror's pole at the diode node (48 MHz, with its zero at 97 MHz) and
-the pole at Mx's drain under its cascode (356 MHz) lie far above.
+Rc and Cc follow the kit's corners, to 251.4 kOhm and 1.405 pF at slow
+(res_wcs, cap_wcs) and 205.7 kOhm and 1.151 pF at fast.
 
-The script solves the three-node model at each frequency. It crosses unity
-at 2.01 MHz with 46.0 degrees of phase margin, and at 2.03 MHz with 44.3
-degrees when the mirror and cascode poles are added. The column's pole lies
-below the crossing, because the column's 0.6 pF is large against Cc for
-Mx's gm, which is well under half the pair's.
+The usual two-stage estimates at tt put the poles at 1.6 Hz (gx, split down
+by Cc) and 1.57 MHz (the column, gm_x Cc / (C_gx C_col + Cc (C_gx +
+C_col))), the zero at 1.25 MHz in the left half-plane (1 / (2 pi Cc (Rc -
+1/gm_x)), with Rc 99 kOhm above 1/gm of Mx), and a third pole at 6.4 MHz
+from Rc against gx and the column in series. gm of the pair over Cc is
+0.80 MHz. The mirror's pole at the diode node (19.6 MHz, with its zero at
+39 MHz) and the pole at Mx's drain under its cascode (356 MHz) lie far
+above.
+
+The script solves the three-node model at each frequency. At the operating
+point it crosses unity at 0.906 MHz with 94.0 degrees of phase margin, and
+at 0.908 MHz with 92.6 degrees when the mirror and cascode poles are added.
+The crossing lies below the column's pole, with the zero just above it,
+so the zero's lead lifts the margin above 90 degrees and the crossing a
+little above gm of the pair over Cc.
 
 Mx's current follows the output level, since ti takes k times any change in
-it. A lone Mx in the deck, its drain held at Mx's drain level and its gate
-swept, gives gm at the currents that put out at the ends of the declared
-range (it gives 7.74 uS at Mx's own current, as Mx does):
+it. Three lone copies of Mx in the deck are fed the currents that put out
+at the operating point and at the ends of the declared range, each with
+Mx's VSD, and give their gm (the one at Mx's own current gives 7.739 uS, as
+Mx does). The table takes Mx's own gm at the operating point and the lone
+copies' at the ends, with every pole of the model, and each row comes from
+its corner's run. The last column is the slowest root of the closed loop,
+from the three-node model alone.
 
 .. list-table::
    :header-rows: 1
 
-   * - out
+   * - Corner, out
      - Mx's current
      - gm of Mx
      - zero
-     - ugf
+     - crossing
      - phase margin
-   * - 0.95 V
+     - slowest closed-loop pole
+   * - tt, 0.95 V
      - 0.344 uA
      - 5.82 uS
-     - 8.3 MHz, right half-plane
-     - 1.77 MHz
-     - 12.8 degrees
-   * - 1.99 V (the operating point)
+     - 2.19 MHz
+     - 0.751 MHz
+     - 73.5 degrees
+     - 1.15 MHz (0.16 us)
+   * - tt, 1.99 V (the operating point)
      - 0.509 uA
      - 7.74 uS
-     - 6.9 MHz
-     - 2.03 MHz
-     - 44.3 degrees
-   * - 3.1 V
+     - 1.25 MHz
+     - 0.908 MHz
+     - 92.6 degrees
+     - 0.63 MHz (0.25 us)
+   * - tt, 3.1 V
      - 0.687 uA
      - 9.51 uS
-     - 3.4 MHz
-     - 2.47 MHz
-     - 61.9 degrees
+     - 1.01 MHz
+     - 1.109 MHz
+     - 103.7 degrees
+     - 0.52 MHz (0.31 us)
+   * - slow, 0.95 V
+     - 0.330 uA
+     - 5.55 uS
+     - 1.59 MHz
+     - 0.699 MHz
+     - 79.3 degrees
+     - 1.07 MHz (0.15 us)
+   * - slow, 2.05 V (the operating point)
+     - 0.490 uA
+     - 7.39 uS
+     - 0.98 MHz
+     - 0.888 MHz
+     - 98.4 degrees
+     - 0.50 MHz (0.32 us)
+   * - slow, 3.1 V
+     - 0.644 uA
+     - 8.93 uS
+     - 0.81 MHz
+     - 1.131 MHz
+     - 107.7 degrees
+     - 0.43 MHz (0.37 us)
+   * - fast, 0.95 V
+     - 0.360 uA
+     - 6.13 uS
+     - 3.25 MHz
+     - 0.819 MHz
+     - 67.5 degrees
+     - 1.21 MHz (0.17 us)
+   * - fast, 1.93 V (the operating point)
+     - 0.533 uA
+     - 8.13 uS
+     - 1.67 MHz
+     - 0.954 MHz
+     - 86.1 degrees
+     - 0.83 MHz (0.19 us)
+   * - fast, 3.1 V
+     - 0.740 uA
+     - 10.20 uS
+     - 1.29 MHz
+     - 1.127 MHz
+     - 98.7 degrees
+     - 0.64 MHz (0.25 us)
 
-At the bottom of the range 1/gm of Mx (172 kOhm) exceeds Rc, so the zero
-moves into the right half-plane. By these figures loop.pm_deg at tt is
-expected to miss its limit of 60 degrees, with 44 degrees at the operating
-point and 13 degrees with out at 0.95 V. The hand model leaves out Rc's own
-capacitance to the substrate, which the kit's rppd model adds, the pair's
-tail node, and the motion of the nodes behind the overlaps of Mx and its
-copies, whose overlaps are counted as if to ground.
+By the hand model the loop meets the crossing targets at the bottom of the
+range (0.751 MHz at tt, 0.699 MHz at slow) and has its least margin at fast
+with out at 0.95 V (67.5 degrees). Rc exceeds 1/gm of Mx at every point, so
+the zero stays in the left half-plane. How far it moves depends on gm/Id
+of Mx, which falls from 16.9 /V at the bottom to 13.9 /V at the top at tt. The
+channel architecture (Conveyor loop) quotes 1.05 and 0.84 MHz at the
+operating point and the top at tt, and 0.66 MHz at the top at slow. At tt
+those need gm/Id near 18 /V, and with the kit's gm the zero lies 19 and
+20 % higher, and 23 % higher at slow's top. The slowest closed-loop pole
+is real and lies between 0.43 and 1.21 MHz. It is slower than 0.3 us at
+the top of the range at tt and slow and at slow's operating point (0.31 to
+0.37 us), and there it lies about a factor of two below the zero rather
+than next to it. The settle testbench judges what it leaves.
+
+The loop testbench (`signoff sim signoff/channel.toml loop --schematic
+--corner tt,slow,fast --samples 0`) was run twice with this Cc and Rc:
+once with Cti still at its earlier 2 x 2 units of 8 um (0.389 pF by the
+kit's area and perimeter terms) and the 12 uA follower (run loop), and
+once in the sign-off run of the present design, with Cti at 0.258 pF and
+the 16 uA follower (run signoff-2026-12-24). With out at the bottom of the
+range at tt, the case that sets the crossing target:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, out at 0.95 V
+     - Hand (channel_hand_tt)
+     - Loop testbench (loop)
+     - Loop testbench (signoff-2026-12-24)
+     - Difference to the latter
+   * - Mx's current
+     - 0.344 uA
+     - 0.339 uA
+     - 0.340 uA
+     - +1.2 %
+   * - crossing (ugf_hz)
+     - 0.751 MHz
+     - 0.739 MHz
+     - 0.735 MHz
+     - +2.2 %
+   * - phase margin (pm_deg)
+     - 73.5 degrees
+     - 73.9 degrees
+     - 75.4 degrees
+     - -1.9 degrees
+
+At the other eight points the hand crossing lies within 6 % of run loop's
+and within 10 % of the sign-off run's (the largest gap is at slow with out
+at 3.1 V, 1.131 against 1.20 and 1.25 MHz), and the margin within 3.2 and
+4.3 degrees. The testbench sets the range by ti's level rather than by
+out's, so its Mx currents at the ends differ from the hand model's by up
+to 4.4 % (fast, 0.95 V). The model has no ti node. The node ti reaches
+the loop only by side paths: through the copies' cascodes back to gx,
+through their overlap onto the cascode line vpc that MXC shares, and
+through the servo, whose own capacitor holds it far below these
+frequencies. Cti should therefore not enter the loop much, and the two
+testbench runs, at 0.389 and 0.258 pF, bear that out to within
+the few percent above. Cti's own time constant with Rt is 171 ns at tt
+and 207 ns at slow, before the devices and wiring on ti are added.
+
+The hand model leaves out Rc's own capacitance to the substrate, which the
+kit's rppd model adds, the pair's tail node, and the motion of the nodes
+behind the overlaps of Mx and its copies, whose overlaps are counted as if
+to ground.

@@ -4,7 +4,7 @@ Second revision and its review
 The first schematic missed the settle row by far, its servo ran out of
 range at fast, and a random draw of mim_array's parameters gave an array
 that the kit's DRC refuses. The channel plan was revised for these three
-cases (T1 to T3), from the project's own runs and from probes made in a copy
+cases (T1 to T3, and T4 found while revising), from the project's own runs and from probes made in a copy
 of the project. One reviewer then read the requirements and the revised plan
 and worked five more cases through it by hand (R16 to R20), and the plan was
 changed for each of them. The probes behind the revision are not runs of
@@ -147,6 +147,23 @@ it. The table after them says what of this exists.
        at least 0.1 uA, and the pair's tail is chosen against it.
      - the settle testbench's mx_min_ua at tt, slow and fast, a project
        row (stretch until met)
+   * - T4. The settle testbench's tolerances are looser than what it
+       measures
+     - Found while the plan was revised. The settle transients run at
+       reltol = 1e-4 and abstol = 1e-12 A, while 1 % of a 50 mV step is
+       about 0.35 uV at a floating gate near 2.7 V that carries
+       femtoamperes. The selected row's gate drifts by about 5 nV/us, more
+       than the input high-pass would give from the rows' offsets. In a
+       probe on the Cc 1.27 pF candidate, ten times tighter reltol and
+       abstol moved the small-step figures by at most 0.034 %, but the
+       maximum time step (20, 5, 2 and 1 ns) moved them by up to 0.163 %,
+       and the long slots carry a ripple of about 1 us period and 6 to
+       16 uVpp.
+     - medium
+     - The settle testbench shows that its time step leaves the figures
+       within a tenth of the limit of a finer step, and the drift and the
+       ripple are explained in the channel design notes.
+     - a step-convergence run at tt and slow
 
 Where these cases stand
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -162,14 +179,18 @@ issue takes it.
      - State
      - Taken by
    * - T1
-     - The conveyor is the one of the figures above. Rc is 229 kOhm and Cc
-       5.1 pF (4 x 5 units of 13 um in design/channel.toml) with the
-       0.5 uA tail, and the loop crosses at 0.25, 0.25 and 0.26 MHz at tt,
-       slow and fast. The settle row is missed at the figures above and
-       listed on signoff/pending (settle/schematic). The output stage is
-       still the 12 uA follower. Neither an 18 uA follower nor a class-AB
-       pull-up is in the schematic, and no run of the 1.27 pF probe was
-       found in the repository.
+     - Cc is now 1.27 pF (1 x 5 units of 13 um) with Rc kept at 229 kOhm
+       and the 0.5 uA tail, Cti is 2 x 2 units of 6.5 um, and the output
+       stage is a 16 uA follower (32 units of pb). In the sign-off run
+       signoff-2026-12-24 the loop crosses at 0.735, 0.699 and 0.793 MHz
+       with out at the bottom of the range at tt, slow and fast, with at
+       least 68.6 degrees (fast, bottom), and ti's time constant is 0.199,
+       0.224 and 0.175 us. The settle row is met at 0.577, 0.954 and
+       0.590 % (100 ns steps). The 12 uA follower left the full range at
+       2.34 and 2.58 % at tt and slow, an 18 uA follower 1.20 % at slow and
+       over 40 uA of supply, and the class-AB pull-up 0.97 % at slow with a
+       history residue that stays from slot to slot, so the 16 uA follower
+       was chosen (channel design notes, "Settling", "Output stage").
      - issue "Conveyor loop and output stage that settle every hand-over
        inside its slot"
    * - T2
@@ -183,31 +204,29 @@ issue takes it.
      - issue "A column servo that holds the transimpedance node at every
        corner, hot, and over mismatch"
    * - T3
-     - mim_array's check bounds the unit size (MIM.f, MIM.g) and the
-       counts (1 to 16) but not the total MIM area, and verlay/kit.py has
-       no MIM.gR entry. Called directly, the check accepts both the failing
-       draw and a 16 x 16 array of 75 um units with dummies.
-       tests/test_mim_array_checks.py has no case just past 174,800 um2. The servo's capacitor is a MIM array (see T2). The
-       column and its DRC are not built (verlay:cell:column on
-       signoff/pending).
+     - verlay/kit.py holds MIM.gR (174,800 um2), and mim_array's check
+       refuses an array whose MIM area with its dummies exceeds it, with an
+       error that names the rule. tests/test_mim_array_checks.py has cases
+       just inside and just past the limit and the failing draw. The
+       channel's arrays hold 10,221 (Cin), 75,000 (Cs), 3,549 (Cc) and 169
+       (Cti) um2. cascode_mirror's check now also runs the bulk ring's
+       latch-up reach that only the layout used to refuse (a 57.24 um
+       cascode). Cs is still a MIM array, and the column and its DRC are
+       not built.
      - issue "Conveyor loop and output stage that settle every hand-over
-       inside its slot" for the check and its test, issue "A column servo
-       that holds the transimpedance node at every corner, hot, and over
-       mismatch" for Cs off MIM, and the next release for the column
+       inside its slot" for the check, issue "A column servo that holds the
+       transimpedance node at every corner, hot, and over mismatch" for Cs
+       off MIM, and the next release for the column
    * - R16
-     - The 20 ns stress cases run from signoff/channel_long.toml with
-       make long (stress_cases = 1), and the settle testbench in CI runs
-       with 100 ns steps (835 core-seconds at three corners). Spread takes
-       one operating point a sample with 300 ns steps (1309 core-seconds
-       for 40 samples). The whole channel sign-off took 4207 core-seconds
-       on two cores, and with the planted faults' reruns estimated at about
-       2,020 it comes near 6,230 against the plan's 6,000 (section
-       "Evaluation time" of the channel design notes). The budget stays
-       open on signoff/pending.
+     - The 20 ns stress cases run only from signoff/channel_long.toml
+       (stress_cases = 1 with 20 ns steps), and CI's settle testbench runs
+       with 100 ns steps. Its reference runs triple its transients, and the
+       channel's sign-off, now with the planted fault cc_removed, was timed
+       again on two cores (channel design notes, "Evaluation time"). The
+       budget stays open on signoff/pending.
      - issue "Conveyor loop and output stage that settle every hand-over
-       inside its slot" (the stress cases moved), issue "reset and recon
-       testbenches, and the channel's CI budget measured on two cores" (the
-       timing)
+       inside its slot" (the stress cases moved, the timing of settle and
+       of cc_removed)
    * - R17
      - As for T2, nothing of the fix is built. Cs is MIM, the servo's
        output devices are the scaled-down ones of the first schematic, and
@@ -215,26 +234,45 @@ issue takes it.
      - issue "A column servo that holds the transimpedance node at every
        corner, hot, and over mismatch"
    * - R18
-     - verlay/measure/settle.py takes each row's settled value from its
-       longest slot (row A's 10 us, row B's frame of 50 us). Reference
-       runs, a printed drift and unit tests with a known drift or memory
-       were not found in the repository. The class-AB pull-up whose memory
-       the case is about has not been built.
+     - Each case of the settle testbench runs twice more, with row A or
+       row B selected from 1 us to the end, and verlay/measure/settle.py
+       judges every slot against the new row's reference at the same
+       instant. Its unit tests include a synthetic run with a drift on
+       both rows (cancelled), a memory of 1 mV in the scan alone (counted
+       as 2 % of a 50 mV step), a residue just either side of 1 %, and
+       missing, garbled or wrong references. On the class-AB pull-up the
+       testbench read +0.97, +0.95 and +0.94 % in the alternating
+       full-range rises at slow, the memory counted in full.
      - issue "Conveyor loop and output stage that settle every hand-over
-       inside its slot", with the settle testbench's reference runs
+       inside its slot"
    * - R19
-     - The hand model in the channel design notes ("Hand calculations")
-       already writes the zero with its 1/gm_x term, for the first
-       compensation of 153 kOhm and 1 pF. The loop testbench prints pm_deg,
-       ugf_hz and gm_db at each range point but no zero. Row phase_margin
-       is met (100.0, 107.1 and 92.8 degrees at tt, slow and fast), but the
-       crossing at the operating point, 0.25 to 0.26 MHz, is far below both
-       crossing targets.
+     - The hand model (channel design notes, "Hand calculations") gives
+       the zero with its 1/gm_x term at the three range points and three
+       corners, 2.19, 1.25 and 1.01 MHz at tt and 0.81 MHz at slow's top,
+       and its crossing agrees with the loop testbench within 6 %. The
+       plan's 1.05 and 0.84 MHz at tt need a gm/Id of Mx that the kit does
+       not give, which is listed on signoff/pending as a find in the plan.
+       The crossing targets are met (0.735 MHz at tt, 0.699 MHz at slow,
+       bottom of the range), and the hand model's slowest closed-loop pole
+       is 0.31 to 0.37 us at the top of the range at tt and slow, a factor
+       of two below the zero. The settle testbench meets its row.
      - issue "Conveyor loop and output stage that settle every hand-over
        inside its slot"
    * - R20
-     - settle.mx_min_ua was not found. benches/settle.sp prints no current
-       of Mx, verlay/measure/settle.py computes none, and
-       signoff/channel.toml has no row on it.
+     - The settle testbench saves Mx's current and prints mx_min_ua, and
+       signoff/channel.toml holds it to at least 0.1 uA as a stretch row.
+       It gives 0.0969, 0.0952 and 0.0982 uA at tt, slow and fast, at tt in
+       the full-range fall with the new row 2 ns early, 0.3 us after the
+       hand-over, so the stretch row is missed and listed.
      - issue "Conveyor loop and output stage that settle every hand-over
        inside its slot"
+   * - T4
+     - The drift is the testbench's rshunt acting on the floating gate
+       (28 times smaller in a run with rshunt at 1e14 Ohm), and the reference
+       runs cancel it. The ripple is 1.3 to 7.7 uVpp and changes with the
+       step. The step study at 100, 50 and 20 ns keeps the row met at every
+       corner, but the 100 ns figures differ from the 20 ns ones by up to
+       0.28 %, more than a tenth of the limit, so this is listed on
+       signoff/pending (verlay:study:settle_step).
+     - issue "Conveyor loop and output stage that settle every hand-over
+       inside its slot", listed as a miss

@@ -606,6 +606,16 @@ The kit's minimum MIM width is 1.14 um, but a square of that side has
 spacing between units grows past 2 um, so that the holes between the straps
 stay 1.64 um wide (TM1.b).
 
+The kit also limits the total MIM area to 174,800 um2 (MIM.gR). It is a
+recommended rule, written per chip, and the check applies it to each array
+with its dummies counted. A random draw of 11 x 9 units of 50.25 um with
+dummies (143 units, 361,084 um2) failed DRC on it, and the check now refuses
+such an array with an error that names the rule. At the largest unit of
+75 um, 3 x 3 with dummies (25 units, 140,625 um2) still passes and 4 x 4
+with dummies (202,500 um2) is refused. The channel's arrays hold 10,221 um2
+(Cin), 75,000 um2 (Cs) and 3,549 um2 (Cc) with their dummies, and 169 um2
+(Cti, which has none).
+
 .. list-table::
    :header-rows: 1
 

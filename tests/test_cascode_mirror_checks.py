@@ -4,7 +4,7 @@ import pytest
 
 from verlay import checks
 from verlay.checks import ParameterError
-from verlay.primitives import cascode_mirror
+from verlay.primitives import cascode_mirror, guard_ring
 
 GOOD = {"device": "sg13_hv_nmos", "w": 1.0, "l": 1.0, "reference": 1, "output": 2,
         "cascode_w": 2.0, "cascode_l": 0.5, "diode": True, "dummies": 1}
@@ -103,8 +103,68 @@ def test_cascode_row_just_too_long_fails():
     fails([r"need 66 fingers in the cascode row, more than 64"], reference=8, output=15, dummies=2)
 
 
-# layout refusals
+# ring reach
+
+# the bias block's m3, whose 22 fingers of 20 um make the ring wide, so its height decides
+M3 = {**GOOD, "l": 20.0, "output": 10, "cascode_l": 2.0}
+
 
 def test_rows_too_tall_for_the_ring_taps_fail():
+    fails(["latch-up"], w=20.0, l=4.0, output=10, cascode_w=20.0)
+
+
+def test_ring_just_too_tall_fails():
+    fails([r"bulk ring of 492\.470 x 40\.005 um", r"20\.003 um from its taps", "LU.a and LU.b"],
+          **{**M3, "cascode_w": 29.025})
+
+
+def test_ring_just_tall_enough_passes():
+    passes(**{**M3, "cascode_w": 29.02})
+
+
+def test_ring_just_too_wide_fails():
+    # a 57.24 um cascode makes the ring tall, so its width decides
+    fails([r"bulk ring of 40\.030 x 68\.220 um", r"20\.015 um from its taps"], l=4.205, cascode_w=57.24)
+
+
+def test_ring_just_wide_enough_passes():
+    passes(l=4.2, cascode_w=57.24)
+
+
+def test_wide_cascode_of_m3_fails():
+    fails([r"bulk ring of 492\.470 x 68\.220 um", r"34\.110 um from its taps", "LU.a and LU.b"],
+          **{**M3, "cascode_w": 57.24})
+
+
+def test_layout_refuses_the_ring_before_drawing(monkeypatch):
+    def no_layout():
+        raise AssertionError("layout started")
+
+    monkeypatch.setattr(cascode_mirror, "new_layout", no_layout)
     with pytest.raises(ParameterError, match="latch-up"):
-        cascode_mirror.layout("cm", **{**GOOD, "w": 20.0, "l": 4.0, "output": 10, "cascode_w": 20.0})
+        cascode_mirror.layout("cm", **{**M3, "cascode_w": 57.24})
+
+
+@pytest.mark.parametrize("change", [
+    {},
+    {"diode": False},
+    {"device": "sg13_hv_pmos", "w": 2.0, "l": 12.0, "output": 10, "cascode_w": 4.0, "cascode_l": 2.0},
+    {"device": "sg13_hv_pmos", "reference": 4, "output": 4, "cascode_l": 3.0, "diode": False, "dummies": 4},
+    {"w": 0.3, "l": 0.45, "cascode_w": 0.3, "cascode_l": 0.45},
+    {"l": 4.2, "cascode_w": 57.24},
+    {**M3, "cascode_w": 29.02},
+])
+def test_checked_ring_is_the_drawn_ring(monkeypatch, change):
+    drawn = []
+    reach = guard_ring.check_latch_up
+
+    def record(inner):
+        drawn.append(inner)
+        reach(inner)
+
+    monkeypatch.setattr(guard_ring, "check_latch_up", record)
+    point = {**GOOD, **change}
+    layout = cascode_mirror.layout("cm", **point)
+    assert drawn[-1] == cascode_mirror.ring_inner(**point)
+    outline = layout.top_cell().bbox()
+    assert drawn[-1].inside(outline) and outline != drawn[-1]

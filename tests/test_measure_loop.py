@@ -319,8 +319,7 @@ def test_script_exits_1_on_missing_file(tmp_path):
 # the check deck on ngspice
 
 def test_check_deck_against_hand_figures(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = subprocess.run(["ngspice", "-b", str(DECK)], cwd=tmp_path, capture_output=True, text=True, check=True)
     lc = printed(deck.stdout)
     assert lc["pm_lc_deg_two"] == pytest.approx(51.90, abs=0.1)

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import pytest
 
@@ -13,7 +14,8 @@ from verlay.measure.table import MeasureError
 from conftest import ROOT
 
 DECK = ROOT / "doc" / "runs" / "settle_check.sp"
-HEADER = " time out_v select_a select_b gain step_a step_b\n"
+HEADER = " time out_v select_a select_b mx_ua gain step_a step_b\n"
+REFERENCE_HEADER = " time out_v select_a select_b\n"
 
 # the testbench's timeline
 FIRST_EDGE = 10e-6
@@ -27,6 +29,7 @@ JUDGE_LEAD = 5e-9
 TAU = 0.6e-6
 GAIN = 1000.0
 MIDDLE = 2.0
+MX_UA = 0.5
 LEVELS = {"full": (3.0, 1.0), "small_top": (3.0, 3.05), "small_bottom": (1.05, 1.0)}
 
 
@@ -48,59 +51,97 @@ def select_at(edges, start, time):
     return value
 
 
-def waveform(levels, hand_overs, end, taus):
-    """Lines of a run in which out_v jumps back to the old row's level at each new row's edge
-    and settles to the new row's level with the hand-over's time constant (TAU unless given)."""
-    rows = {"A": [], "B": []}
-    starts = []
-    for number, (nominal, skew) in enumerate(hand_overs):
-        new_row = "B" if number % 2 == 0 else "A"
-        old_row = "A" if new_row == "B" else "B"
-        rows[old_row].append((nominal, 0.0))
-        rows[new_row].append((nominal + skew, 1.0))
-        starts.append((nominal + skew, new_row, taus.get(number, TAU)))
-    starts.sort()
+@dataclass(frozen=True)
+class Run:
+    """A synthetic case. Each row's reference level is its level plus its drift (V/s) times the time.
+    In the scan, out_v jumps back to the old row's reference level at each new row's edge and settles
+    to the new row's reference with the hand-over's time constant (TAU unless given in taus), and from
+    memory_from on it carries memory volts more than that. Mx's current is MX_UA except at the dips,
+    single points (time, uA)."""
+    levels: tuple
+    hand_overs: tuple
+    end: float
+    taus: tuple = ()
+    drifts: tuple = (0.0, 0.0)
+    memory: float = 0.0
+    memory_from: float = FRAME_EDGE
+    dips: tuple = ()
 
-    times = {index * GRID for index in range(round(end / GRID) + 1)}
-    for edges in rows.values():
-        for crossing, _ in edges:
-            times.update((crossing - EDGE / 2, crossing + EDGE / 2))
-    times.update(start for start, _, _ in starts)
-    # a point where each slot is judged, so that the hand figures need no interpolation
-    times.update(nominal + min(skew, 0.0) - JUDGE_LEAD for nominal, skew in hand_overs)
-    times.update((end - JUDGE_LEAD, end))
-    times = sorted(time for time in times if 0 <= time <= end)
+    def reference(self, row, time):
+        index = settle.ROWS.index(row)
+        return self.levels[index] + self.drifts[index] * time
 
-    level = {"A": levels[0], "B": levels[1]}
-    lines = []
-    for time in times:
-        out = level["A"]
-        for start, new_row, tau in starts:
-            if start > time:
-                break
+    def times(self, starts):
+        times = {index * GRID for index in range(round(self.end / GRID) + 1)}
+        for nominal, skew in self.hand_overs:
+            times.update((nominal - EDGE / 2, nominal + EDGE / 2, nominal + skew - EDGE / 2, nominal + skew + EDGE / 2))
+            # a point where each slot is judged, so that the hand figures need no interpolation
+            times.add(nominal + min(skew, 0.0) - JUDGE_LEAD)
+        times.update(start for start, _, _ in starts)
+        times.update(time for time, _ in self.dips)
+        times.update((self.end - JUDGE_LEAD, self.end))
+        return sorted(time for time in times if 0 <= time <= self.end)
+
+    def scan(self):
+        edges = {"A": [], "B": []}
+        starts = []
+        taus = dict(self.taus)
+        for number, (nominal, skew) in enumerate(self.hand_overs):
+            new_row = "B" if number % 2 == 0 else "A"
             old_row = "A" if new_row == "B" else "B"
-            out = level[new_row] + (level[old_row] - level[new_row]) * math.exp(-(time - start) / tau)
-        lines.append((time, out, select_at(rows["A"], 1.0, time), select_at(rows["B"], 0.0, time)))
-    return lines
+            edges[old_row].append((nominal, 0.0))
+            edges[new_row].append((nominal + skew, 1.0))
+            starts.append((nominal + skew, new_row, taus.get(number, TAU)))
+        starts.sort()
+
+        dips = dict(self.dips)
+        lines = []
+        for time in self.times(starts):
+            out = self.reference("A", time)
+            for start, new_row, tau in starts:
+                if start > time:
+                    break
+                old_row = "A" if new_row == "B" else "B"
+                left = self.reference(old_row, start) - self.reference(new_row, start)
+                out = self.reference(new_row, time) + left * math.exp(-(time - start) / tau)
+            if time >= self.memory_from:
+                out += self.memory
+            lines.append((time, out, select_at(edges["A"], 1.0, time), select_at(edges["B"], 0.0, time),
+                          dips.get(time, MX_UA)))
+        return lines
+
+    def held(self, row):
+        return [(time, self.reference(row, time), float(row == "A"), float(row == "B"))
+                for time in self.times([])]
 
 
 @functools.cache
-def case_text(levels, hand_overs, end, taus, gain, steps):
-    text = [HEADER]
-    for time, out, select_a, select_b in waveform(levels, hand_overs, end, dict(taus)):
-        text.append(f" {time:.12e} {out:.12e} {select_a:.12e} {select_b:.12e} "
+def case_texts(run, gain, steps):
+    scan = [HEADER]
+    for time, out, select_a, select_b, mx in run.scan():
+        scan.append(f" {time:.12e} {out:.12e} {select_a:.12e} {select_b:.12e} {mx:.12e} "
                     f"{gain:.12e} {steps[0]:.12e} {steps[1]:.12e}\n")
-    return "".join(text)
+    references = {}
+    for row in settle.ROWS:
+        text = [REFERENCE_HEADER]
+        for time, out, select_a, select_b in run.held(row):
+            text.append(f" {time:.12e} {out:.12e} {select_a:.12e} {select_b:.12e}\n")
+        references[row] = "".join(text)
+    return "".join(scan), references
 
 
-def write_case(folder, case, levels=None, taus=None, hand_overs=None, end=None, gain=GAIN, steps=None):
+def write_case(folder, case, levels=None, taus=None, hand_overs=None, end=None, gain=GAIN, steps=None, **run):
     levels = levels or LEVELS[case]
     if hand_overs is None:
         hand_overs, end = timeline()
     if steps is None:
         steps = ((levels[0] - MIDDLE) / GAIN, (levels[1] - MIDDLE) / GAIN)
-    text = case_text(tuple(levels), tuple(hand_overs), end, tuple(sorted((taus or {}).items())), gain, tuple(steps))
-    (folder / settle.file_name(case)).write_text(text)
+    run = Run(tuple(levels), tuple(hand_overs), end, tuple(sorted((taus or {}).items())),
+              **{name: tuple(value) if isinstance(value, list) else value for name, value in run.items()})
+    scan, references = case_texts(run, gain, tuple(steps))
+    (folder / settle.file_name(case)).write_text(scan)
+    for row, text in references.items():
+        (folder / settle.file_name(case, row)).write_text(text)
     return folder
 
 
@@ -111,8 +152,8 @@ def write_all(folder, **changes):
     return folder
 
 
-def edit_lines(folder, case, change):
-    path = folder / settle.file_name(case)
+def edit_lines(folder, case, change, reference=None):
+    path = folder / settle.file_name(case, reference)
     lines = path.read_text().splitlines()
     change(lines)
     path.write_text("\n".join(lines) + "\n")
@@ -121,6 +162,12 @@ def edit_lines(folder, case, change):
 def line_at(lines, time):
     """Index of the first data line at or after time."""
     return next(index for index, line in enumerate(lines[1:], start=1) if float(line.split()[0]) >= time)
+
+
+def set_word(lines, index, position, word):
+    words = lines[index].split()
+    words[position] = word
+    lines[index] = " " + " ".join(words)
 
 
 # Hand figures of the standard timeline. A slot is judged 5 ns before the next hand-over's first edge,
@@ -137,7 +184,7 @@ def error(slot, tau_us=0.6):
 
 def test_hand_figures(tmp_path, capsys):
     figures = settle.measure(write_all(tmp_path))
-    assert list(figures) == ["error_pct", "stress_error_pct", "idle_frame_error_pct",
+    assert list(figures) == ["error_pct", "stress_error_pct", "idle_frame_error_pct", "drift_uv_per_us", "mx_min_ua",
                              "error_pct_full", "step_v_full", "error_pct_small_top", "step_v_small_top",
                              "error_pct_small_bottom", "step_v_small_bottom"]
     assert figures["error_pct"] == pytest.approx(error(4), rel=1e-4)
@@ -151,6 +198,8 @@ def test_hand_figures(tmp_path, capsys):
     assert figures["error_pct"] == pytest.approx(0.5553, abs=1e-4)
     assert figures["stress_error_pct"] == pytest.approx(0.5897, abs=1e-4)
     assert figures["idle_frame_error_pct"] == pytest.approx(0.5517, abs=1e-4)
+    assert figures["drift_uv_per_us"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["mx_min_ua"] == MX_UA
     # the three cases tie, so the lines name the slot alone
     printed = capsys.readouterr().out
     assert re.search(r"^worst: \w+, A to B, 2 ns late, slot from 69.3750 us$", printed, re.M)
@@ -212,6 +261,141 @@ def test_stress_worst_line_names_the_slot(tmp_path, capsys):
     assert "worst stress: small_top, B to A, 20 ns early, slot from 85.0000 us" in capsys.readouterr().out
 
 
+# the references: drift cancelled, memory and residue counted
+
+def test_drift_of_both_rows_is_not_counted(tmp_path):
+    # 10 uV/us on both rows moves the level by 0.9 mV over the run, 1.8 % of the small steps
+    drifts = {case: (10.0, 10.0) for case in settle.CASES}
+    figures = settle.measure(write_all(tmp_path, drifts=drifts))
+    assert figures["error_pct"] == pytest.approx(error(4), rel=1e-4)
+    assert figures["idle_frame_error_pct"] == pytest.approx(error(1), rel=1e-4)
+    assert figures["drift_uv_per_us"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, row", [("full", "A"), ("full", "B"), ("small_bottom", "A"), ("small_bottom", "B")])
+def test_steepest_drift_in_either_row_and_case(tmp_path, case, row, capsys):
+    # -8 uV/us in one place and 5 uV/us everywhere else, so the steepest is the negative one
+    drifts = {name: (5.0, 5.0) for name in settle.CASES}
+    drifts[case] = (-8.0, 5.0) if row == "A" else (5.0, -8.0)
+    figures = settle.measure(write_all(tmp_path, drifts=drifts))
+    assert figures["drift_uv_per_us"] == pytest.approx(-8.0, rel=1e-6)
+    assert f"steepest drift: {case}, row {row}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("memory, slot", [(1e-3, 3), (-1e-3, 4)])
+def test_memory_in_the_scan_is_counted(tmp_path, memory, slot):
+    # 1 mV more than the references from the frame on is 2 % of the 50 mV step. It adds to what row B
+    # leaves when row A takes over (the worst is slot 3, 2 ns late) and takes from it the other way,
+    # and the other way round for -1 mV (slot 4).
+    figures = settle.measure(write_all(tmp_path, memory={"small_top": memory}))
+    assert figures["error_pct"] == figures["error_pct_small_top"] == pytest.approx(error(slot) + 2.0, rel=1e-4)
+    assert figures["error_pct_full"] == pytest.approx(error(4), rel=1e-4)
+    idle = 2.0 + error(1) if memory > 0 else 2.0 - error(1)
+    assert figures["idle_frame_error_pct"] == pytest.approx(idle, rel=1e-4)
+
+
+def test_memory_before_the_judged_slots_is_not_counted(tmp_path):
+    # held only during the frame, 60 us being its end
+    write_all(tmp_path, memory={"full": 0.1}, memory_from={"full": 30e-6})
+    edit_lines(tmp_path, "full", lambda lines: [
+        set_word(lines, index, 1, repr(float(lines[index].split()[1]) - 0.1))
+        for index in range(line_at(lines, FRAME_EDGE - EDGE), len(lines))])
+    figures = settle.measure(tmp_path)
+    assert figures["error_pct_full"] == pytest.approx(error(4), rel=1e-4)
+
+
+@pytest.mark.parametrize("target", [1.01, 0.99])
+def test_residue_either_side_of_one_percent(tmp_path, target):
+    # slot 4 settles for 3.116 us, so 100 exp(-3.116 us / tau) = target sets tau
+    tau = 3.116e-6 / math.log(100 / target)
+    figures = settle.measure(write_all(tmp_path, taus={"small_bottom": {4: tau}}))
+    assert figures["error_pct"] == figures["error_pct_small_bottom"] == pytest.approx(target, rel=1e-4)
+
+
+# Mx's least current in the judged slots
+
+@pytest.mark.parametrize("dips", [{"full": 0.2, "small_top": 0.15}, {"full": 0.15, "small_top": 0.2}])
+def test_least_mx_current_in_either_case(tmp_path, dips):
+    # a dip 1 us into slot 2 (A to B, nominal) of each case
+    at = FRAME_EDGE + SLOT + 1e-6
+    figures = settle.measure(write_all(tmp_path, dips={case: [(at, value)] for case, value in dips.items()}))
+    assert figures["mx_min_ua"] == pytest.approx(0.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("slot", [1, 6])
+def test_least_mx_current_first_or_last_slot(tmp_path, slot):
+    # slot 6 is the last judged slot; 0.1 uA there and 0.12 uA in slot 1, or the other way round
+    first = FRAME_EDGE + 1e-6
+    last = FRAME_EDGE + 5 * SLOT + 1e-6
+    dips = [(first, 0.1), (last, 0.12)] if slot == 1 else [(first, 0.12), (last, 0.1)]
+    figures = settle.measure(write_all(tmp_path, dips={"small_bottom": dips}))
+    assert figures["mx_min_ua"] == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("at", [30e-6, FRAME_EDGE + 7 * SLOT + 1e-6, FRAME_EDGE + 3 * SLOT - 3e-9])
+def test_mx_current_outside_the_judged_slots_is_not_counted(tmp_path, at):
+    # in the frame, in a 20 ns slot, and after slot 3's judged instant
+    figures = settle.measure(write_all(tmp_path, dips={"full": [(at, 0.01)]}))
+    assert figures["mx_min_ua"] == MX_UA
+
+
+# the reference files
+
+@pytest.mark.parametrize("row", ["A", "B"])
+def test_missing_reference_fails(tmp_path, row):
+    write_all(tmp_path)
+    (tmp_path / settle.file_name("small_top", row)).unlink()
+    with pytest.raises(MeasureError, match=f"settle_small_top_{row.lower()}.txt"):
+        settle.measure(tmp_path)
+
+
+def test_garbled_reference_fails(tmp_path):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "full", lambda lines: set_word(lines, 40, 1, "2.0.1"), reference="B")
+    with pytest.raises(MeasureError, match="settle_full_b.txt:41:"):
+        settle.measure(tmp_path)
+
+
+def test_reference_without_out_v_fails(tmp_path):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "full", lambda lines: lines.__setitem__(0, REFERENCE_HEADER.replace("out_v", "out").rstrip()),
+               reference="A")
+    with pytest.raises(MeasureError, match="no column out_v"):
+        settle.measure(tmp_path)
+
+
+def test_reference_of_the_other_row_fails(tmp_path):
+    write_all(tmp_path)
+    swapped = REFERENCE_HEADER.replace("select_a select_b", "select_b select_a").rstrip()
+    edit_lines(tmp_path, "small_bottom", lambda lines: lines.__setitem__(0, swapped), reference="A")
+    with pytest.raises(MeasureError, match="settle_small_bottom_a.txt: row B is selected in the reference of row A"):
+        settle.measure(tmp_path)
+
+
+def test_reference_with_the_row_let_go_fails(tmp_path):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "full", lambda lines: [set_word(lines, index, 3, "0") for index in
+                                               range(line_at(lines, 70e-6), line_at(lines, 71e-6))], reference="B")
+    with pytest.raises(MeasureError, match="settle_full_b.txt: row B does not hold the column throughout its reference"):
+        settle.measure(tmp_path)
+
+
+def test_reference_taking_the_column_late_fails(tmp_path):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "full", lambda lines: [set_word(lines, index, 2, "0") for index in
+                                               range(1, line_at(lines, 1e-6))], reference="A")
+    with pytest.raises(MeasureError, match=r"row A takes the column at 0\.9\d+ us in its reference, after the scan's first row at 0\.0000 us"):
+        settle.measure(tmp_path)
+
+
+def test_reference_that_ends_early_fails(tmp_path):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "small_top", lambda lines: lines.__delitem__(slice(line_at(lines, 80e-6), None)),
+               reference="B")
+    with pytest.raises(MeasureError, match="us is outside the run"):
+        settle.measure(tmp_path)
+
+
 # the measured step against gain x input step (R6)
 
 @pytest.mark.parametrize("ratio", [1.19, 0.81])
@@ -234,7 +418,7 @@ def test_step_of_the_wrong_sign_fails(tmp_path):
 
 def test_stuck_output_fails(tmp_path):
     write_all(tmp_path, levels={"small_top": (2.0, 2.0)}, steps={"small_top": (1e-3, 1.05e-3)})
-    with pytest.raises(MeasureError, match="case small_top: the output steps by 0 V"):
+    with pytest.raises(MeasureError, match="case small_top: rows A and B give the same output at 63.1200 us"):
         settle.measure(tmp_path)
 
 
@@ -402,29 +586,7 @@ def test_select_outside_its_range_fails(tmp_path, time, value):
         settle.measure(tmp_path)
 
 
-# long slots
-
-@pytest.mark.parametrize("first", [10e-6 - 0.4e-9, 10.5e-6])
-def test_long_slot_of_row_a_just_long_enough(tmp_path, first):
-    hand_overs, end = timeline(first=first, frame=first + 50e-6)
-    figures = settle.measure(write_all(tmp_path, hand_overs={"full": hand_overs}, end={"full": end}))
-    assert figures["step_v_full"] == pytest.approx(-2.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("first", [10e-6 - 0.6e-9, 9e-6])
-def test_row_a_without_a_long_slot_fails(tmp_path, first):
-    hand_overs, end = timeline(first=first, frame=first + 50e-6)
-    write_all(tmp_path, hand_overs={"small_top": hand_overs}, end={"small_top": end})
-    with pytest.raises(MeasureError, match="settle_small_top.txt: row A has no slot of 10 us or longer"):
-        settle.measure(tmp_path)
-
-
-def test_row_b_without_a_long_slot_fails(tmp_path):
-    hand_overs, end = timeline(frame=FIRST_EDGE + 9.9e-6)
-    write_all(tmp_path, hand_overs={"full": hand_overs}, end={"full": end})
-    with pytest.raises(MeasureError, match=r"row B has no slot of 10 us or longer \(its longest is 9.9 us\)"):
-        settle.measure(tmp_path)
-
+# the frame
 
 @pytest.mark.parametrize("frame, fails", [(FIRST_EDGE + 50e-6 - 0.4e-9, False), (FIRST_EDGE + 50e-6 - 0.6e-9, True)])
 def test_frame_of_row_b(tmp_path, frame, fails):
@@ -474,7 +636,7 @@ def test_missing_case_file_fails(tmp_path):
         settle.measure(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["out_v", "select_b", "gain", "step_b"])
+@pytest.mark.parametrize("name", ["out_v", "select_b", "mx_ua", "gain", "step_b"])
 def test_missing_column_fails(tmp_path, name):
     write_all(tmp_path)
     position = HEADER.split().index(name)
@@ -505,7 +667,7 @@ def test_garbled_line_fails(tmp_path):
 def test_short_line_fails(tmp_path):
     write_all(tmp_path)
     edit_lines(tmp_path, "full", lambda lines: lines.__setitem__(40, lines[40].rsplit(" ", 1)[0]))
-    with pytest.raises(MeasureError, match="settle_full.txt:41: 6 values under 7 columns"):
+    with pytest.raises(MeasureError, match="settle_full.txt:41: 7 values under 8 columns"):
         settle.measure(tmp_path)
 
 
@@ -580,13 +742,14 @@ def test_script_prints_figures_and_the_worst_slot(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert len(figures) == 3 + 2 * len(settle.CASES)
+    assert len(figures) == 5 + 2 * len(settle.CASES)
     # 100 exp(-3.118 / 0.8) = 2.029 %
     assert figures["error_pct"] == pytest.approx(error(3, 0.8), rel=1e-4)
-    worst = [line for line in result.stdout.splitlines() if line.startswith("worst")]
+    worst = [line for line in result.stdout.splitlines() if line.startswith(("worst", "steepest"))]
     assert worst[0] == "worst: small_top, B to A, 2 ns late, slot from 66.2500 us"
     assert re.fullmatch(r"worst stress: \w+, A to B, 20 ns late, slot from 81.8750 us", worst[1])
-    assert len(worst) == 2
+    assert re.fullmatch(r"steepest drift: \w+, row [AB]", worst[2])
+    assert len(worst) == 3
     assert all(" = " not in line for line in worst)
 
 
@@ -594,8 +757,8 @@ def test_script_runs_named_cases(tmp_path):
     write_case(tmp_path, "small_top")
     result = run_script(tmp_path, "small_top")
     assert result.returncode == 0, result.stderr
-    assert set(printed(result.stdout)) == {"error_pct", "stress_error_pct", "idle_frame_error_pct",
-                                          "error_pct_small_top", "step_v_small_top"}
+    assert set(printed(result.stdout)) == {"error_pct", "stress_error_pct", "idle_frame_error_pct", "drift_uv_per_us",
+                                          "mx_min_ua", "error_pct_small_top", "step_v_small_top"}
 
 
 def test_script_exits_1_naming_the_case_of_a_stuck_output(tmp_path):
@@ -603,7 +766,7 @@ def test_script_exits_1_naming_the_case_of_a_stuck_output(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "case small_bottom: the output steps by 0 V" in result.stderr
+    assert "case small_bottom: rows A and B give the same output" in result.stderr
 
 
 def test_script_exits_1_on_missing_file(tmp_path):
@@ -616,8 +779,7 @@ def test_script_exits_1_on_missing_file(tmp_path):
 # the check deck on ngspice
 
 def test_check_deck_against_hand_figures(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     subprocess.run(["ngspice", "-b", str(DECK)], cwd=tmp_path, capture_output=True, text=True, check=True)
 
     result = run_script(tmp_path)
@@ -625,13 +787,17 @@ def test_check_deck_against_hand_figures(tmp_path):
     figures = printed(result.stdout)
     assert figures["error_pct"] == pytest.approx(0.5523, abs=2e-4)
     assert figures["stress_error_pct"] == pytest.approx(0.5865, abs=2e-4)
-    assert figures["idle_frame_error_pct"] == pytest.approx(0.5523, abs=2e-4)
+    assert figures["idle_frame_error_pct"] == pytest.approx(0.5517, abs=2e-4)
+    assert figures["drift_uv_per_us"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["mx_min_ua"] == pytest.approx(0.3, abs=1e-9)
     assert figures["step_v_full"] == pytest.approx(-2.0, abs=1e-5)
     assert figures["step_v_small_top"] == pytest.approx(0.05, abs=1e-5)
     assert figures["step_v_small_bottom"] == pytest.approx(-0.05, abs=1e-5)
+    assert "steepest drift: full, row A" in result.stdout
 
     result = run_script(tmp_path, "slow")
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert figures["error_pct"] == pytest.approx(7.4016, abs=1e-3)
-    assert figures["stress_error_pct"] == pytest.approx(7.1515, abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(7.4274, abs=1e-3)
+    assert figures["stress_error_pct"] == pytest.approx(7.1495, abs=1e-3)
+    assert figures["step_v_slow"] == pytest.approx(-2.0, abs=1e-5)

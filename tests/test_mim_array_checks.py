@@ -1,10 +1,13 @@
 import re
+import tomllib
 
 import pytest
 
 from verlay.build import build
 from verlay.checks import ParameterError
 from verlay.primitives import mim_array
+
+from conftest import POINTS, ROOT
 
 GOOD = {"unit": 5.0, "rows": 2, "columns": 2, "dummies": True}
 
@@ -81,6 +84,57 @@ def test_dummies_bool_passes(value):
     mim_array.check(**{**GOOD, "dummies": value})
 
 
+# total area
+
+def test_area_limit_is_mim_gr():
+    assert mim_array.AREA_MAX == 174800.0
+
+
+@pytest.mark.parametrize("shape", [{"rows": 4, "columns": 8, "dummies": False},
+                                   {"rows": 2, "columns": 6, "dummies": True}])
+def test_area_just_past_limit_fails(shape):
+    # 32 units of 73.91 um hold 174806.02 um2
+    fails(lambda: mim_array.check(unit=73.91, **shape), r"73\.91 um", r"174806\.02 um2", r"174800 um2", r"MIM\.gR")
+
+
+@pytest.mark.parametrize("shape", [{"rows": 4, "columns": 8, "dummies": False},
+                                   {"rows": 2, "columns": 6, "dummies": True}])
+def test_area_just_inside_limit_passes(shape):
+    # 32 units of 73.905 um hold 174782.37 um2
+    mim_array.check(unit=73.905, **shape)
+
+
+def test_dummy_ring_counts_in_the_area():
+    mim_array.check(unit=73.91, rows=2, columns=6, dummies=False)
+    fails(lambda: mim_array.check(unit=73.91, rows=2, columns=6, dummies=True), r"dummy ring \(32 units\)", "MIM.gR")
+
+
+def test_area_of_random_draw_fails():
+    fails(lambda: mim_array.check(unit=50.25, rows=11, columns=9, dummies=False),
+          r"11 x 9 units of 50\.25 um hold 249981\.19 um2", r"174800 um2", r"MIM\.gR")
+
+
+def test_largest_array_of_the_counts_fails():
+    fails(lambda: mim_array.check(unit=75.0, rows=16, columns=16, dummies=True), r"\(324 units\)", r"1822500\.00 um2")
+
+
+@pytest.mark.parametrize("name", sorted(name for name, (primitive, _) in POINTS.items() if primitive == "mim_array"))
+def test_sweep_points_pass(name):
+    mim_array.check(**POINTS[name][1])
+
+
+def channel_arrays():
+    sizes = tomllib.loads((ROOT / "design" / "channel.toml").read_text())
+    return [pytest.param(entry, id=f"{block}.{name}") for block, entries in sizes.items()
+            for name, entry in entries.items() if isinstance(entry, dict) and "unit" in entry]
+
+
+@pytest.mark.parametrize("entry", channel_arrays())
+@pytest.mark.parametrize("dummies", [False, True])
+def test_channel_arrays_pass(entry, dummies):
+    mim_array.check(**entry, dummies=dummies)
+
+
 # nothing drawn on a bad parameter
 
 def test_layout_raises_before_drawing(monkeypatch):
@@ -101,7 +155,8 @@ def test_schematic_raises_before_writing(monkeypatch):
         mim_array.schematic("mim", **{**GOOD, "unit": 1.14})
 
 
-@pytest.mark.parametrize("change", [{"unit": 75.005}, {"columns": 17}, {"dummies": "yes"}, {"size": 5.0}])
+@pytest.mark.parametrize("change", [{"unit": 75.005}, {"columns": 17}, {"dummies": "yes"}, {"size": 5.0},
+                                    {"unit": 50.25, "rows": 11, "columns": 9, "dummies": False}])
 def test_build_with_bad_parameter_writes_nothing(tmp_path, change):
     with pytest.raises(ParameterError):
         build("mim", "mim_array", {**GOOD, **change}, tmp_path)

@@ -24,7 +24,6 @@ EXPECTED = """\
 .nodeset v(vreb)=2.58495
 .nodeset v(xdut.xb.nq)=-0.00123457
 .nodeset v(xdut.xb.trim)=2.06
-.nodeset v(xdut.xb.xcs.xc0_0.1)=0
 .nodeset v(xdut.xc.rc_1)=2.60542
 .nodeset v(xdut.xc.rc_10)=2.60542
 .nodeset v(xdut.xc.rc_2)=2.60542
@@ -56,7 +55,7 @@ def test_nodeset_of_the_case(tmp_path):
 
 @pytest.mark.parametrize("name", [
     "n.xdut.xp.xm1_0.nsg13_hv_pmos#bi", "n.xdut.xc.xrc0.nr1#flow(b_re1)", "n.xdut.xc.xrc0.nr1.int",
-    "vdd#branch", "lgate#branch", "xdut.xc.xrc0.dt",
+    "vdd#branch", "lgate#branch", "xdut.xc.xrc0.dt", "xdut.xb.xcs.xc0_0.1",
     "vdd", "v2", "sel", "sel_n", "vre", "in", "servo_level", "ti_hold",
 ])
 def test_skipped_names(name):
@@ -64,7 +63,7 @@ def test_skipped_names(name):
     assert not nodeset.is_node(name)
 
 
-@pytest.mark.parametrize("name", ["ibias", "vcas", "vreb", "xdut.xb.trim", "xdut.xb.xcs.xc0_0.1", "xdut.dtail"])
+@pytest.mark.parametrize("name", ["ibias", "vcas", "vreb", "xdut.xb.trim", "xdut.xc.rc_1", "xdut.dtail"])
 def test_kept_names(name):
     assert nodeset.is_node(name)
 

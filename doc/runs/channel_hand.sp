@@ -1,14 +1,17 @@
-Channel at tt: operating-point quantities for the hand figures of the gain, the M1 and M0 noise shares and the conveyor loop
+Channel: operating-point quantities for the hand figures of the gain, the M1 and M0 noise shares and the conveyor loop
 * Run from the project root after python -m verlay.blocks:
 *   mkdir -p build/hand && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hand/
-*   (cd build/hand && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/channel_hand.sp) | grep '^[a-z0-9_]* = ' > build/hand/channel_hand.txt
-*   python3 doc/runs/channel_hand.py build/hand/channel_hand.txt
+*   (cd build/hand && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/channel_hand.sp) | grep '^[a-z0-9_]* = ' > build/hand/channel_hand_tt.txt
+*   python3 doc/runs/channel_hand.py build/hand/channel_hand_tt.txt tt
+* The three .lib lines pick the corner. For slow, swap their sections on the way in:
+*   (cd build/hand && sed 's/mos_tt/mos_ss/; s/res_typ/res_wcs/; s/cap_typ/cap_wcs/' ../../doc/runs/channel_hand.sp | PDK=ihp-sg13g2 ngspice -b) | grep '^[a-z0-9_]* = ' > build/hand/channel_hand_slow.txt
+* and for fast take mos_ff, res_bcs and cap_bcs.
 * The channel is biased as in benches/ac.sp, with the same inductors and the
 * same secant search for the servo's level. Sums run over every finger or
-* unit. Three lone devices sit at the channel's levels: an M1 finger, whose
+* unit. Lone devices sit at the channel's levels: an M1 finger, whose
 * .noise the script compares with its own figure from sid and sfl, an idle
-* row's M2 for the column's capacitance, and an Mx whose gate is swept for
-* its gm at the currents that put out at the ends of its range.
+* row's M2 for the column's capacitance, and three copies of Mx fed the
+* currents that put out at its operating point and at the ends of its range.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -42,11 +45,22 @@ Vfd fd 0 3.0
 Xfinger fd fg fs fs sg13_hv_pmos w=10u l=2u ng=1
 Hfinger probe 0 Vfd 1
 
-* lone Mx, its drain held at Mx's drain level, its gate swept
-Vlone_source lone_source 0 {vdd}
-Vlone_gate lone_gate 0 2.6
-Vlone_drain lone_drain 0 3.1
-Xlone lone_drain lone_gate lone_source lone_source sg13_hv_pmos w=4u l=1u ng=1
+* lone Mx at three currents
+* Each current is pushed into the source, with the gate on ground and the
+* drain held Mx's VSD below the source, so that nothing but the device sets
+* its VSG. A dc sweep of a lone gate would solve the whole channel again at
+* its first point, and that did not converge.
+Vlone_vsd lone_vsd 0 0.19
+Xlone_point lone_point_drain 0 lone_point lone_point sg13_hv_pmos w=4u l=1u ng=1
+Ilone_point 0 lone_point 0.5u
+Elone_point lone_point_drain 0 lone_point lone_vsd 1
+Xlone_low lone_low_drain 0 lone_low lone_low sg13_hv_pmos w=4u l=1u ng=1
+Ilone_low 0 lone_low 0.34u
+Elone_low lone_low_drain 0 lone_low lone_vsd 1
+Xlone_high lone_high_drain 0 lone_high lone_high sg13_hv_pmos w=4u l=1u ng=1
+Ilone_high 0 lone_high 0.69u
+Elone_high lone_high_drain 0 lone_high lone_vsd 1
+.nodeset v(lone_point)=0.7 v(lone_low)=0.7 v(lone_high)=0.7
 
 * lone M2 of an idle row, for the column's capacitance
 Vidle_gate idle_gate 0 {vdd}
@@ -82,8 +96,8 @@ op
 let gate_level = v(xdut.xp.g)
 let drain_level = v(xdut.xp.d1)
 let column_level = v(col)
-let mx_drain_level = v(xdut.xc.xm)
-alter vlone_drain dc = $&mx_drain_level
+let mx_vsd = v(vdd) - v(xdut.xc.xm)
+alter vlone_vsd dc = $&mx_vsd
 alter vfg dc = $&gate_level
 alter vfd dc = $&drain_level
 alter vidle_source dc = $&drain_level
@@ -298,26 +312,34 @@ echo "force_cap = $&force_cap"
 echo "mxc_gds = $&@n.xdut.xc.xmxc_0.nsg13_hv_pmos[gds]"
 echo "mx_gds = $&@n.xdut.xc.xmx_0.nsg13_hv_pmos[gds]"
 
-* Rc, 6 segments, and Cc, 3 x 3 units
+* Rc, 9 segments, Cc, one row of 5 units inside its dummy ring, and Cti, 2 x 2 units
 let rc = 0
 let index = 0
-repeat 6
+repeat 9
   set segment = "$&index"
   let rc = rc + @n.xdut.xc.xrc{$segment}.nr1[r_ac]
   let index = index + 1
 end
 let cc = 0
 let units = 0
-foreach row 1 2 3
-  foreach column 1 2 3
-    let cc = cc + @c.xdut.xc.xcc.xc{$row}_{$column}.c1[capacitance]
-    let units = units + 1
-  end
+foreach column 1 2 3 4 5
+  let cc = cc + @c.xdut.xc.xcc.xc1_{$column}.c1[capacitance]
+  let units = units + 1
 end
 echo "rc_segments = $&index"
 echo "rc = $&rc"
 echo "cc_units = $&units"
 echo "cc = $&cc"
+let cti = 0
+let units = 0
+foreach row 0 1
+  foreach column 0 1
+    let cti = cti + @c.xdut.xc.xcti.xc{$row}_{$column}.c1[capacitance]
+    let units = units + 1
+  end
+end
+echo "cti_units = $&units"
+echo "cti = $&cti"
 
 * Mx's current with out at the ends of its range, 0.95 and 3.1 V, since ti
 * takes k times any change in it
@@ -328,13 +350,9 @@ let follower = follower / (follower + @n.xdut.xc.xsf_0.nsg13_hv_pmos[gds] + sour
 let per_volt = node_conductance / (follower * copy_id / mx_id)
 let mx_low = mx_id + (0.95 - v(out)) * per_volt
 let mx_high = mx_id + (3.1 - v(out)) * per_volt
-let sweep_start = v(xdut.xc.gx) - 0.06
-let sweep_stop = v(xdut.xc.gx) + 0.06
 set mx_point = "$&mx_id"
 set mx_low = "$&mx_low"
 set mx_high = "$&mx_high"
-set sweep_start = "$&sweep_start"
-set sweep_stop = "$&sweep_stop"
 echo "mx_vds = $&@n.xdut.xc.xmx_0.nsg13_hv_pmos[vds]"
 echo "mx_low_id = $mx_low"
 echo "mx_high_id = $mx_high"
@@ -365,15 +383,13 @@ meas ac out_corner when vdb(out)=$out_level rise=1
 echo "ac_gate_corner_hz = $&gate_corner"
 echo "ac_out_corner_hz = $&out_corner"
 
-* lone Mx: gm where its current is Mx's own and at the two ends
-dc vlone_gate $sweep_start $sweep_stop 0.001
-let lone_id = abs(i(vlone_drain))
-let lone_gm = abs(deriv(lone_id))
-meas dc point_gm find lone_gm when lone_id=$mx_point
-meas dc low_gm find lone_gm when lone_id=$mx_low
-meas dc high_gm find lone_gm when lone_id=$mx_high
-echo "lone_point_gm = $&point_gm"
-echo "lone_low_gm = $&low_gm"
-echo "lone_high_gm = $&high_gm"
+* lone Mx at Mx's own current and at the two ends
+alter ilone_point dc = $mx_point
+alter ilone_low dc = $mx_low
+alter ilone_high dc = $mx_high
+op
+echo "lone_point_gm = $&@n.xlone_point.nsg13_hv_pmos[gm]"
+echo "lone_low_gm = $&@n.xlone_low.nsg13_hv_pmos[gm]"
+echo "lone_high_gm = $&@n.xlone_high.nsg13_hv_pmos[gm]"
 .endc
 .end

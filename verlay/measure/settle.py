@@ -1,9 +1,12 @@
 """Settling error at the end of each slot after a hand-over between two rows: python3 -m verlay.measure.settle [FOLDER [CASE ...]]
 
-For each case (full, small_top and small_bottom unless named) the deck writes settle_CASE.txt with wrdata,
-wr_singlescale and wr_vecnames: time, out_v, select_a and select_b (0 idle to 1 selected), then gain, step_a
-and step_b, each the same on every line. Row A holds the column at the start, or takes it from a third row
-first; what comes before is not judged. The 20 ns stress slots are judged when every case has them.
+For each case (full, small_top and small_bottom unless named) the deck writes three files with wrdata,
+wr_singlescale and wr_vecnames. settle_CASE.txt is the scan: time, out_v, select_a and select_b (0 idle to 1
+selected), mx_ua (Mx's current), then gain, step_a and step_b, each the same on every line. settle_CASE_a.txt
+and settle_CASE_b.txt are the references, time, out_v, select_a and select_b of a run in which row A or row B
+holds the column throughout with the same input steps. Row A holds the column at the start of the scan, or
+takes it from a third row first; what comes before is not judged. The 20 ns stress slots are judged when every
+case has them.
 """
 
 import bisect
@@ -19,6 +22,7 @@ CASES = ("full", "small_top", "small_bottom")
 ROWS = ("A", "B")
 SELECTS = {"A": "select_a", "B": "select_b"}
 CONSTANTS = ("gain", "step_a", "step_b")
+REFERENCE_COLUMNS = ("time", "out_v", *SELECTS.values())
 
 # skew of a hand-over, the new row's edge less the old row's
 SKEWS = {0.0: "nominal", 2e-9: "2 ns late", -2e-9: "2 ns early", 20e-9: "20 ns late", -20e-9: "20 ns early"}
@@ -31,11 +35,12 @@ TIMING_TOLERANCE = 0.5e-9
 # a select further outside 0 to 1 than this is not a select scaled to 0 to 1
 SELECT_MARGIN = 0.1
 
-# A long slot of 10 us is over 30 time constants of the transimpedance node (about 0.3 us), so
-# its end is settled far below 1 % of any step. The slot after the run's longest slot, which must
-# last a frame (16 slots of 3.125 us), is the review's case of a row that was idle for a frame.
-LONG_SLOT = 10e-6
+# The slot after the run's longest slot, which must last a frame (16 slots of 3.125 us), is the
+# review's case of a row that was idle for a frame.
 FRAME = 50e-6
+
+# points over which a reference's drift is fitted
+DRIFT_POINTS = 2000
 
 # Judge 5 ns before the next hand-over's first edge, which is the new row's edge when it is
 # early, so that neither the next gap nor the next overlap reaches the judged value.
@@ -45,8 +50,8 @@ JUDGE_LEAD = 5e-9
 STEP_TOLERANCE = 0.2
 
 
-def file_name(case):
-    return f"settle_{case}.txt"
+def file_name(case, reference=None):
+    return f"settle_{case}.txt" if reference is None else f"settle_{case}_{reference.lower()}.txt"
 
 
 @dataclass
@@ -76,6 +81,8 @@ class Slot:
     judged_at: float
     opened_by: HandOver | None
     value: float = math.nan
+    reference: float = math.nan
+    step: float = math.nan
 
     @property
     def length(self):
@@ -105,27 +112,32 @@ def at(times, values, time):
     return values[index] + fraction * (values[index + 1] - values[index])
 
 
-def read_case(folder, case):
-    path = Path(folder) / file_name(case)
+def read_run(path, names, constants=()):
     data = table.read(path)
     for name, values in data.items():
         if any(isinstance(value, complex) for value in values):
             raise MeasureError(f"{path}: {name} is complex, so it is not from a transient")
-    names = ("time", "out_v", *SELECTS.values(), *CONSTANTS)
     columns = {name: table.column(data, name, path) for name in names}
 
     times = columns["time"]
     for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
         if after < before:
             raise MeasureError(f"{path}:{number}: time runs back from {before:g} to {after:g} s")
-    for name in CONSTANTS:
+    for name in constants:
         if any(value != columns[name][0] for value in columns[name]):
             raise MeasureError(f"{path}: {name} changes from line to line")
     for row, name in SELECTS.items():
         for number, value in enumerate(columns[name], start=2):
             if not -SELECT_MARGIN <= value <= 1 + SELECT_MARGIN:
                 raise MeasureError(f"{path}:{number}: {name} is {value:g}, outside 0 to 1")
-    return path, columns
+    return columns
+
+
+def read_case(folder, case):
+    path = Path(folder) / file_name(case)
+    columns = read_run(path, ("time", "out_v", *SELECTS.values(), "mx_ua", *CONSTANTS), CONSTANTS)
+    references = {row: read_run(Path(folder) / file_name(case, row), REFERENCE_COLUMNS) for row in ROWS}
+    return path, columns, references
 
 
 def crossings(times, values, level=0.5):
@@ -209,33 +221,79 @@ def slots(path, times, changes, first):
     return found
 
 
-def judge_case(case, path, columns):
+def check_reference(path, row, columns, first):
+    """A reference must have the row selected from no later than the scan's first selection to its end, and the other row never."""
+    other = "B" if row == "A" else "A"
+    times = columns["time"]
+    if any(value >= 0.5 for value in columns[SELECTS[other]]):
+        raise MeasureError(f"{path}: row {other} is selected in the reference of row {row}")
+    edges = crossings(times, columns[SELECTS[row]])
+    if columns[SELECTS[row]][0] > 0.5:
+        edges = [(times[0], True), *edges]
+    if len(edges) != 1 or not edges[0][1]:
+        raise MeasureError(f"{path}: row {row} does not hold the column throughout its reference "
+                           f"({len(edges)} edges of its select)")
+    if edges[0][0] > first + TIMING_TOLERANCE:
+        raise MeasureError(f"{path}: row {row} takes the column at {edges[0][0] * 1e6:.4f} us in its reference, "
+                           f"after the scan's first row at {first * 1e6:.4f} us")
+
+
+def drift(columns, start, stop):
+    """Least-squares slope of out_v from start to stop, in V/s, over evenly spaced points."""
+    times = columns["time"]
+    points = [start + (stop - start) * index / (DRIFT_POINTS - 1) for index in range(DRIFT_POINTS)]
+    values = [at(times, columns["out_v"], time) for time in points]
+    mean_time = sum(points) / len(points)
+    mean_value = sum(values) / len(values)
+    spread = sum((time - mean_time) ** 2 for time in points)
+    return sum((time - mean_time) * (value - mean_value) for time, value in zip(points, values)) / spread
+
+
+def least_between(times, values, start, stop):
+    inside = [value for time, value in zip(times, values) if start < time < stop]
+    return min([at(times, values, start), at(times, values, stop), *inside])
+
+
+def judge_case(case, path, columns, references):
     times = columns["time"]
     outputs = columns["out_v"]
     selects = {row: columns[name] for row, name in SELECTS.items()}
     first = first_selection(path, times, selects)
     changes = hand_overs(path, times, selects, first)
     every_slot = slots(path, times, changes, first)
-    for slot in every_slot:
-        slot.value = at(times, outputs, slot.judged_at)
-
-    # settled output of each row
-    longest = {}
+    for row, reference in references.items():
+        check_reference(Path(path).with_name(file_name(case, row)), row, reference, first)
     for row in ROWS:
-        own = [slot for slot in every_slot if slot.row == row]
-        if not own:
+        if not any(slot.row == row for slot in every_slot):
             raise MeasureError(f"{path}: row {row} is never selected")
-        slot = max(own, key=lambda candidate: candidate.length)
-        if slot.length < LONG_SLOT - TIMING_TOLERANCE:
-            raise MeasureError(f"{path}: row {row} has no slot of {LONG_SLOT * 1e6:g} us or longer "
-                               f"(its longest is {slot.length * 1e6:.4g} us)")
-        longest[row] = slot
-    settled = {row: slot.value for row, slot in longest.items()}
+
+    frame = max(every_slot, key=lambda slot: slot.length)
+    position = every_slot.index(frame)
+    if frame.length < FRAME - TIMING_TOLERANCE:
+        raise MeasureError(f"{path}: the longest slot, row {frame.row}'s, is {frame.length * 1e6:.4g} us, "
+                           f"shorter than a frame of {FRAME * 1e6:g} us")
+    following = every_slot[position + 1:position + 2]
+    if not following:
+        raise MeasureError(f"{path}: no short slot follows row {frame.row}'s frame-long slot")
+
+    # every short slot after a hand-over, against the new row's reference at the same instant
+    judged = []
+    for slot in every_slot:
+        if slot.opened_by is None or slot is frame:
+            continue
+        slot.value = at(times, outputs, slot.judged_at)
+        levels = {row: at(reference["time"], reference["out_v"], slot.judged_at)
+                  for row, reference in references.items()}
+        slot.reference = levels[slot.row]
+        slot.step = levels["B"] - levels["A"]
+        if slot.step == 0:
+            raise MeasureError(f"case {case}: rows A and B give the same output at {slot.judged_at * 1e6:.4f} us")
+        judged.append(Judged(case, slot, 100 * abs(slot.value - slot.reference) / abs(slot.step)))
 
     # measured step against the expected one
     gain, step_a, step_b = (columns[name][0] for name in CONSTANTS)
     expected = gain * (step_b - step_a)
-    measured = settled["B"] - settled["A"]
+    measured = following[0].step
     if expected == 0:
         raise MeasureError(f"case {case}: the expected step is 0 V (gain {gain:g} V/V, "
                            f"input steps {step_a:g} and {step_b:g} V)")
@@ -243,14 +301,6 @@ def judge_case(case, path, columns):
         raise MeasureError(f"case {case}: the output steps by {measured:.4g} V from row A to row B, against "
                            f"{expected:.4g} V expected ({gain:.4g} V/V times {step_b - step_a:.4g} V), "
                            f"which is not within {STEP_TOLERANCE:.0%}")
-
-    # slots after a hand-over, against the new row's settled output
-    judged = []
-    for slot in every_slot:
-        if slot.opened_by is None or slot in longest.values():
-            continue
-        error = 100 * abs(slot.value - settled[slot.row]) / abs(measured)
-        judged.append(Judged(case, slot, error))
 
     # the 20 ns stress slots come all together or not at all
     with_stress = any(item.slot.opened_by.skew in STRESS for item in judged)
@@ -264,16 +314,22 @@ def judge_case(case, path, columns):
                 raise MeasureError(f"{path}: no short slot handed over from row {old_row} to row {new_row} "
                                    f"with the new row's edge {name}")
 
-    frame = max(every_slot, key=lambda slot: slot.length)
-    position = every_slot.index(frame)
-    if frame.length < FRAME - TIMING_TOLERANCE:
-        raise MeasureError(f"{path}: the longest slot, row {frame.row}'s, is {frame.length * 1e6:.4g} us, "
-                           f"shorter than a frame of {FRAME * 1e6:g} us")
-    following = every_slot[position + 1:position + 2]
-    after_frame = [item for item in judged if following and item.slot is following[0]]
-    if not after_frame:
-        raise MeasureError(f"{path}: no short slot follows row {frame.row}'s frame-long slot")
-    return measured, judged, after_frame[0]
+    # each row's own drift over the judged slots, and Mx's least current in them
+    window = (following[0].start, max(item.slot.judged_at for item in judged))
+    drifts = {row: drift(reference, *window) for row, reference in references.items()}
+    least = min(least_between(times, columns["mx_ua"], item.slot.opened_by.first_edge, item.slot.judged_at)
+                for item in judged if item.slot.opened_by.skew in JUDGED)
+    after_frame = next(item for item in judged if item.slot is following[0])
+    return Case(measured, judged, after_frame, drifts, least)
+
+
+@dataclass
+class Case:
+    step: float
+    judged: list
+    after_frame: Judged
+    drifts: dict
+    mx_min_ua: float
 
 
 def worst(items):
@@ -283,11 +339,11 @@ def worst(items):
 def measure(folder, cases=CASES):
     per_case = {}
     for case in cases:
-        path, columns = read_case(folder, case)
-        per_case[case] = judge_case(case, path, columns)
+        path, columns, references = read_case(folder, case)
+        per_case[case] = judge_case(case, path, columns, references)
 
-    judged = [item for _, items, _ in per_case.values() for item in items if item.slot.opened_by.skew in JUDGED]
-    stress = [item for _, items, _ in per_case.values() for item in items if item.slot.opened_by.skew in STRESS]
+    judged = [item for result in per_case.values() for item in result.judged if item.slot.opened_by.skew in JUDGED]
+    stress = [item for result in per_case.values() for item in result.judged if item.slot.opened_by.skew in STRESS]
     stressed = {item.case for item in stress}
     if stressed and stressed != set(per_case):
         raise MeasureError(f"only {', '.join(sorted(stressed))} of the cases {', '.join(per_case)} have the 20 ns slots")
@@ -296,14 +352,19 @@ def measure(folder, cases=CASES):
     if stress:
         worst_stress = worst(stress)
         figures["stress_error_pct"] = worst_stress.error_pct
-    figures["idle_frame_error_pct"] = worst(after_frame for _, _, after_frame in per_case.values()).error_pct
-    for case, (measured, items, _) in per_case.items():
-        figures[f"error_pct_{case}"] = worst(item for item in items if item.slot.opened_by.skew in JUDGED).error_pct
-        figures[f"step_v_{case}"] = measured
+    figures["idle_frame_error_pct"] = worst(result.after_frame for result in per_case.values()).error_pct
+    drifts = [(abs(value), value, case, row) for case, result in per_case.items() for row, value in result.drifts.items()]
+    _, steepest, drift_case, drift_row = max(drifts, key=lambda item: item[0])
+    figures["drift_uv_per_us"] = steepest  # 1 V/s is 1 uV/us
+    figures["mx_min_ua"] = min(result.mx_min_ua for result in per_case.values())
+    for case, result in per_case.items():
+        figures[f"error_pct_{case}"] = worst(item for item in result.judged if item.slot.opened_by.skew in JUDGED).error_pct
+        figures[f"step_v_{case}"] = result.step
 
     print(f"worst: {worst_judged.describe()}")
     if stress:
         print(f"worst stress: {worst_stress.describe()}")
+    print(f"steepest drift: {drift_case}, row {drift_row}")
     return figures
 
 

@@ -7,17 +7,29 @@ separates a reference unit from an output unit where they meet. The units
 follow a palindrome, so the reference's and the output's centroids coincide.
 """
 
-from .. import arrange
+import klayout.db as db
+
+from .. import arrange, kit
 from ..checks import ParameterError, check_count, check_device, check_size
-from ..devices import FINGERS_MAX, row
+from ..devices import FINGERS_MAX, HEAD_GAP, TRACK_CLEAR, TRACK_PITCH, TRACK_WIDTH, row
 from ..route import new_layout, nm, pin, track_pin
 from ..spice import Subckt, um
+from . import guard_ring
 
 UNITS_MAX = 16
 DUMMIES_MAX = 4
 
 MID = {"R": "mr", "O": "mo"}
 DRAIN = {"R": "in", "O": "out"}
+
+# track order of each row, from the row outwards
+MIRROR_DIFFUSION_TRACKS = ["s", "mr", "mo", "b"]
+CASCODE_GATE_TRACKS = ["bias", "b"]
+CASCODE_DIFFUSION_TRACKS = ["mr", "mo", "in", "out", "b"]
+
+# outline of the rows, nm
+TRACK_END = 200         # devices.row runs its tracks this far past the outer contact stripes
+PCELL_OVERHANG = {"sg13_hv_nmos": 270, "sg13_hv_pmos": 620}    # ThickGateOx (TGO.a) or NWell (NW.c1) past Activ
 
 
 def ports(diode):
@@ -42,6 +54,57 @@ def check(device, w, l, reference, output, cascode_w, cascode_l, diode, dummies)
         raise ParameterError(
             f"reference = {reference}, output = {output} and dummies = {dummies} need {fingers} fingers "
             f"in the cascode row, more than {FINGERS_MAX}")
+
+    # latch-up reach of the bulk ring
+    inner = ring_inner(device, w, l, reference, output, cascode_w, cascode_l, diode, dummies)
+    try:
+        guard_ring.check_latch_up(inner)
+    except ParameterError as error:
+        # the ring follows the rows here, so guard_ring's advice of a smaller ring does not apply
+        reach = min(inner.width(), inner.height()) / 2 / 1000
+        raise ParameterError(
+            f"the rows need a bulk ring of {inner.width() / 1000:.3f} x {inner.height() / 1000:.3f} um "
+            f"inside, whose middle is {reach:.3f} um from its taps, more than latch-up rules LU.a and LU.b "
+            f"allow; use fewer or narrower fingers") from error
+
+
+def joined(diode):
+    return ["mr", "mo", "in"] if diode else ["mr", "mo"]
+
+
+def _row_height(w, gate_tracks, diffusion_tracks):
+    """A row from its bottom diffusion track to its top gate track, as devices.row draws it."""
+    above = HEAD_GAP + nm(kit.RULES["Cnt.a"]) + nm(kit.RULES["Cnt.d"]) + TRACK_CLEAR
+    below = nm(kit.RULES["Gat.c"]) + TRACK_CLEAR
+    tracks = (gate_tracks - 1 + diffusion_tracks - 1) * TRACK_PITCH + 2 * TRACK_WIDTH
+    return nm(w) + above + below + tracks
+
+
+def _activ_length(l, fingers):
+    """Activ of the kit's PCell: a contact stripe, then a gate and a stripe for every finger."""
+    contact = nm(kit.RULES["Cnt.a"])
+    pitch = nm(l) + contact + 2 * nm(kit.RULES["Cnt.f"])
+    return fingers * pitch + contact + 2 * nm(kit.RULES["Cnt.c"])
+
+
+def ring_inner(device, w, l, reference, output, cascode_w, cascode_l, diode, dummies):
+    """Inner edge of the bulk ring in nm, worked out from the sizes so that check() needs no drawing.
+
+    The origin is the left end of the rows' Activ at the bottom of the mirror
+    row, where layout() puts it.
+    """
+    order = unit_order(reference, output)
+    mirror_fingers = len(mirror_row_nets(order, dummies, "g")[0])
+    cascode_fingers = len(cascode_row_nets(order, dummies)[0])
+
+    height = (_row_height(w, 2, len(MIRROR_DIFFUSION_TRACKS)) + arrange.ROW_SPACE
+              + _row_height(cascode_w, len(CASCODE_GATE_TRACKS), len(CASCODE_DIFFUSION_TRACKS)))
+    track_left = nm(kit.RULES["Cnt.c"]) - TRACK_END
+    strap_left = (track_left - arrange.STRAP_CLEAR - (len(joined(diode)) - 1) * arrange.STRAP_PITCH
+                  - arrange.STRAP_WIDTH // 2)
+    left = min(strap_left, -PCELL_OVERHANG[device])
+    right = max(_activ_length(l, mirror_fingers), _activ_length(cascode_l, cascode_fingers)) + PCELL_OVERHANG[device]
+    return db.Box(left, 0, right, height).enlarged(arrange.RING_MARGIN, arrange.RING_MARGIN)
 
 
 def unit_order(reference, output):
@@ -94,12 +157,12 @@ def layout(name, device, w, l, reference, output, cascode_w, cascode_l, diode, d
 
     # rows
     gates, diffusions = mirror_row_nets(order, dummies, gate)
-    mirror = row(target, f"{name}_mirror", device, w, l, gates, diffusions, [gate, "b"], ["s", "mr", "mo", "b"])
+    mirror = row(target, f"{name}_mirror", device, w, l, gates, diffusions, [gate, "b"], MIRROR_DIFFUSION_TRACKS)
     gates, diffusions = cascode_row_nets(order, dummies)
     cascode = row(target, f"{name}_cascode", device, cascode_w, cascode_l, gates, diffusions,
-                  ["bias", "b"], ["mr", "mo", "in", "out", "b"])
+                  CASCODE_GATE_TRACKS, CASCODE_DIFFUSION_TRACKS)
     placed = arrange.stack(top, [mirror, cascode])
-    arrange.join(top, placed, ["mr", "mo", "in"] if diode else ["mr", "mo"])
+    arrange.join(top, placed, joined(diode))
     bands = arrange.bulk_ring(top, device, placed)
 
     # ports

@@ -23,6 +23,7 @@ PORTS = ["top", "bottom"]
 UNIT_MIN = max(kit.RULES["MIM.a"], math.ceil(math.sqrt(kit.RULES["MIM.f"]) * 1000 / kit.GRID) * kit.GRID / 1000)
 UNIT_MAX = math.sqrt(kit.RULES["MIM.g"])
 COUNT_MAX = 16
+AREA_MAX = kit.RULES["MIM.gR"]
 
 # array geometry, nm
 SPACE = 2000            # MIM to MIM, every neighbour alike, unless the straps need more
@@ -43,6 +44,15 @@ def check(unit, rows, columns, dummies):
     check_count("columns", columns, 1, COUNT_MAX)
     if not isinstance(dummies, bool):
         raise ParameterError(f"dummies = {dummies!r} is not true or false")
+
+    # total MIM, dummies included
+    units = len(positions(rows, columns, dummies))
+    area = units * nm(unit) ** 2
+    if area > round(AREA_MAX * 1e6):
+        ring = f" and their dummy ring ({units} units)" if dummies else ""
+        raise ParameterError(
+            f"{rows} x {columns} units of {unit} um{ring} hold {area / 1e6:.2f} um2 of MIM, "
+            f"more than the {AREA_MAX:g} um2 that MIM.gR allows in one layout")
 
 
 def positions(rows, columns, dummies):
