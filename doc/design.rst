@@ -1209,6 +1209,15 @@ would show as 6 dB. The script's unit tests (tests/test_measure_recon.py)
 give it a sampled sine whose gain, phase, drift and residue are worked by
 hand, and a garbled and a missing sample, which fail.
 
+The table is of the first schematic (Cc 5.1 pF, the 12 uA follower). On
+the present design the short form gives 59.65, 60.63 and 58.53 dB,
+residual_pct 0.014, 0.035 and 0.013 %, and crosstalk_pct 0.37, 0.25 and
+0.23 % at tt, slow and fast (`signoff sim signoff/channel.toml recon
+--schematic --corner tt,slow,fast --samples 0`, run chk on 2026-12-24).
+That crosstalk is far below the long form's 4.2 to 9.5 % on the first
+schematic, though the two forms differ in length. The long form has not
+been run on this design.
+
 The residue after the fit is a few tenths of a percent of the 10 mV
 amplitude at out, so each sample of row 2 holds its row's signal. Row 3's
 samples are another matter. Row 3 is grounded, yet its samples carry 4.2
