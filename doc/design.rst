@@ -840,7 +840,7 @@ small step near the bottom from A to B 2 ns early at fast. The settle row
 (at most 1 %) is met at every corner, with 0.046 % to spare at slow.
 Mx's least current comes in the full-range case when out falls (A to B),
 0.3 us after the hand-over, where Mx must drop from 0.69 to 0.34 uA and
-undershoots. It misses the project's stretch row of 0.1 uA by 3 to 5 %
+undershoots. It misses the project's stretch row of 0.1 uA by 2 to 5 %
 (listed on signoff/pending).
 
 The figures of the first schematic (5.1 pF, 12 uA follower, references
@@ -1351,14 +1351,13 @@ same deck.
 Evaluation time
 ---------------
 
-The sign-off run of this design (run signoff-2026-12-24), `taskset -c 0,1
-signoff run signoff/channel.toml` in the work tree, took 61.1 minutes of
-wall time on two cores, 3641 s of it for the testbenches. It was not a
-clean timing: the other six cores ran the settle testbench's step study and
-the output-stage probes at the same time, and every testbench that did not
-change took about 1.5 times as long as in the previous table (spread 2043
-against 1309 s, recon 1316 against 848 s, loop 878 against 693 s). The core
-time of each testbench comes from its run folders' file times (`python3
+The clean-clone .ci/run of this design (`HOME=$(mktemp -d) taskset -c 0,1
+.ci/run` in a fresh clone, 2026-12-24, nothing else running) took 57.1
+minutes on two cores and ended in SIGNOFF OPEN for both configurations. The
+channel's testbenches took 2899 s of wall time and the planted fault
+cc_removed 371 s, and installation, builds, the unit tests and the
+primitives' sign-off the remaining 2.6 minutes. The core time of each
+testbench comes from its run folders' file times (`python3
 doc/runs/bench_times.py build/signoff/channel/spec`), to the second:
 
 .. list-table::
@@ -1366,66 +1365,79 @@ doc/runs/bench_times.py build/signoff/channel/spec`), to the second:
 
    * - Testbench
      - Runs
-     - Core time (s), this run
-     - Core time (s), previous design, clean
+     - Core time (s)
+     - Previous design (s)
      - Plan's share (s)
    * - ac at tt, slow and fast, and at 70 C
      - 6
-     - 45
+     - 35
      - 34
      - 500 with noise and thd
    * - ac, 40 mismatch samples at tt
      - 40
-     - 313
+     - 242
      - 213
      -
    * - noise
      - 3
-     - 31
+     - 22
      - 22
      -
    * - thd
      - 3
-     - 235
+     - 145
      - 158
      -
    * - loop
      - 3
-     - 878
+     - 583
      - 693
      - 700
    * - settle, 100 ns steps, three runs a case
      - 3
-     - 2313
+     - 1987
      - 835 (one run a case)
      - 900
    * - spread, 40 mismatch samples at tt
      - 40
-     - 2043
+     - 1633
      - 1309
      - 900
    * - reset
      - 3
-     - 95
+     - 64
      - 95
      - 300
    * - recon, 8 frames
      - 3
-     - 1316
+     - 1072
      - 848
      - 600
    * - all
      - 104
-     - 7269
+     - 5782
      - 4207
      - 4500
 
-Settle now runs each case three times (the scan and two reference runs),
-and its share grows about as much. Scaled by the 1.5 of the other
-testbenches it would take about 1,500 core-seconds, against its share of
-900. The planted fault cc_removed reruns the loop testbench (about 700
-core-seconds). The clean-clone .ci/run is the figure to budget against,
-and the budget stays on signoff/pending (verlay:study:ci_budget).
+Settle takes 662 core-seconds a corner, since each case now runs three
+times (the scan and two reference runs), more than twice its share. Spread
+and recon also took about 25 % longer than on the previous design, whose
+nodeset still held the nodes inside the MIM units. The cause of that was
+not looked into. With cc_removed's rerun the channel's sign-off comes to
+about 6,350 core-seconds against the plan's 6,000, and the whole run has
+2.9 minutes left of its 60. The planted fault input_area_quarter, which
+would rerun spread's 40 samples (about 1,600 core-seconds, 14 minutes on
+two cores), does not fit, and shortening the short forms by count (the
+settle testbench's 10 us slot of row A, recon's frames) would win a few
+minutes at most. The budget stays open on signoff/pending
+(verlay:study:ci_budget).
+
+The sign-off run made in the work tree before the clean clone (run
+signoff-2026-12-24, `taskset -c 0,1 signoff run signoff/channel.toml`,
+which the figures of the other sections come from) took 61.1 minutes, but
+the other six cores ran the step study and the output-stage probes at the
+same time and every unchanged testbench took about 1.5 times as long
+(7269 core-seconds in all), so it is not used for the budget.
 
 Two changes brought the whole .ci/run from the 62.3 minutes that the plan
 quotes to 35.8 minutes, with the reset and recon testbenches added. The

@@ -1,5 +1,5 @@
-The gain, the noise shares of M1 and M0 and the conveyor loop are worked
-here by hand from the operating point, with the usual small-signal
+The gain, the noise shares of M1 and M0 and the conveyor loop are
+calculated here from the operating point, with the usual small-signal
 formulas, and set beside the simulated figures. The operating point comes
 from doc/runs/channel_hand.sp, which biases the schematic channel as the ac
 testbench does (the same inductors, nodeset and secant search for the
