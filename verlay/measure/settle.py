@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import table
+from .reset import line
 from .table import MeasureError
 
 CASES = ("full", "small_top", "small_bottom")
@@ -243,10 +244,7 @@ def drift(columns, start, stop):
     times = columns["time"]
     points = [start + (stop - start) * index / (DRIFT_POINTS - 1) for index in range(DRIFT_POINTS)]
     values = [at(times, columns["out_v"], time) for time in points]
-    mean_time = sum(points) / len(points)
-    mean_value = sum(values) / len(values)
-    spread = sum((time - mean_time) ** 2 for time in points)
-    return sum((time - mean_time) * (value - mean_value) for time, value in zip(points, values)) / spread
+    return line(points, values)[0]
 
 
 def least_between(times, values, start, stop):
