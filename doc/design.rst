@@ -1039,6 +1039,21 @@ met it), but the fault's rerun of 40 spread samples would cost about
 1,250 core-seconds, so it is not a [[fault]] of CI yet (section
 "Evaluation time").
 
+The same patch was applied again to a copy of the present design (commit
+f4120a8, 1.27 pF Cc and the 16 uA follower), with its nodeset written again
+by `make nodeset`, and run on 2026-12-24 outside CI: `signoff sim
+signoff/channel.toml ac noise --schematic --corner tt,slow,fast --samples 0`
+and `signoff sim signoff/channel.toml spread --schematic --corner tt
+--samples 10`. The noise row, which the plan names for this fault, misses
+it: 3.98, 3.93 and 4.09 uVrms at tt, slow and fast, below the design's own
+4.36, 4.22 and 4.55 uVrms: at tt M1's share grows from 1.60 to 2.09 uVrms,
+but M3's falls from 3.28 to 2.57 uVrms as the gain rises by 2.2 dB.
+The gain reads 61.82, 62.59 and 60.93 dB, inside its window. The 10 spread
+samples give a pooled variance of 0.0894 V^2 against the row's 0.0367 V^2,
+so vout_spread would catch it. The 40-sample rerun would cost about 1,800
+core-seconds at the clean-clone run's 45.6 a sample, so the fault stays
+listed.
+
 The ac testbench's 40 samples give gain_sigma, the gain's sigma over its
 mean, of 2.85 % against the stretch row's 2 % (section "Mismatch at tt").
 

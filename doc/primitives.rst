@@ -164,14 +164,16 @@ These rows are the project's own and live in signoff/primitives.toml.
        its 1 % size tolerance.
    * - random offset, every point
      - sigma at most 6.7 mV
-     - stretch
+     - stretch for the two smallest points, binding for the two that have met it
      - The conveyor's input pair holds col at v2 plus its offset, and col
        has 0.2 V of headroom below M1's drain less M2's saturation. We give
        the offset a tenth of that at 3 sigma (20 mV).
 
 The two smallest points miss the random row, as their area predicts. They
 are not candidates for the conveyor's input pair and stay on
-signoff/pending as missed stretch rows.
+signoff/pending as missed stretch rows. The two larger points met it (0.79
+and 1.19 mV in the clean-clone run of 2026-12-24), so their rows are
+binding, as a project row becomes once the design has met it.
 
 The planted fault tests/faults/pair_side_long.patch draws side A's gates
 5 nm longer in every pair. It must fail the systematic row of
@@ -807,7 +809,7 @@ wiring, a_in is 0.69, and a relative change of Cin moves a_in by
        plate's 138 fF on the gate and fail.
    * - Cin spread (mim_cin_spread)
      - sigma over mean at most 0.6 % over 40 samples
-     - stretch
+     - binding (stretch until met: 0.012 % in the clean-clone run of 2026-12-24)
      - 0.6 % of Cin is 0.19 % of gain, a tenth of the channel's 2 % row on
        the gain's sigma over mean.
 
