@@ -3,7 +3,8 @@
 import klayout.db as db
 
 from . import kit
-from .route import box, via
+from .devices import PCELL_OVERHANG, TRACK_END, activ_length, row_height
+from .route import box, nm, via
 from .primitives import guard_ring
 
 ROW_SPACE = 300
@@ -43,6 +44,28 @@ def join(top, placed, nets):
         box(top, "Metal3", x - STRAP_WIDTH // 2, min(ys) - 150, x + STRAP_WIDTH // 2, max(ys) + 150)
         straps[net] = x
     return straps
+
+
+def ring_inner(device, rows, straps=0):
+    """Inner edge of the bulk ring in nm around rows that stack() placed, worked out from the sizes alone.
+
+    rows holds (w, l, fingers, gate tracks, diffusion tracks) of each row,
+    bottom up, and straps is the number of nets that join() strapped. The
+    origin is the left end of the rows' Activ at the bottom of the lowest row.
+    """
+    height = sum(row_height(w, gates, diffusions) for w, _, _, gates, diffusions in rows)
+    height += (len(rows) - 1) * ROW_SPACE
+
+    overhang = PCELL_OVERHANG[device]
+    track_left = nm(kit.RULES["Cnt.c"]) - TRACK_END
+    left = min(track_left, -overhang)
+    if straps:
+        left = min(left, track_left - STRAP_CLEAR - (straps - 1) * STRAP_PITCH - STRAP_WIDTH // 2)
+    right = 0
+    for _, l, fingers, _, _ in rows:
+        activ = activ_length(l, fingers)
+        right = max(right, activ + overhang, activ - nm(kit.RULES["Cnt.c"]) + TRACK_END)
+    return db.Box(left, 0, right, height).enlarged(RING_MARGIN, RING_MARGIN)
 
 
 def bulk_ring(top, device, placed, bulk="b"):

@@ -23,7 +23,11 @@ HEAD_GAP = 230          # gate contact above the active edge (Cnt.e plus margin)
 TRACK_WIDTH = 300
 TRACK_PITCH = 600
 TRACK_CLEAR = 250       # poly end or head to the first track
+TRACK_END = 200         # tracks run this far past the outer contact stripes
 STUB_WIDTH = 210        # Metal1 under a Via1: 190 plus V1.c on each side
+
+# PCell's ThickGateOx (TGO.a) or NWell (NW.c1) past Activ, nm
+PCELL_OVERHANG = {"sg13_hv_nmos": 270, "sg13_hv_pmos": 620}
 
 
 @dataclass
@@ -144,13 +148,28 @@ def row(layout, name, device, w, l, gate_nets, diffusion_nets, gate_order, diffu
         via(cell, "Via1", centre, track)
 
     # tracks
-    result.left = stripes[0].left - 200
-    result.right = stripes[-1].right + 200
+    result.left = stripes[0].left - TRACK_END
+    result.right = stripes[-1].right + TRACK_END
     for y in list(result.gate_tracks.values()) + list(result.diffusion_tracks.values()):
         box(cell, "Metal2", result.left, y - TRACK_WIDTH // 2, result.right, y + TRACK_WIDTH // 2)
     result.top = max(result.gate_tracks.values()) + TRACK_WIDTH // 2
     result.bottom = min(result.diffusion_tracks.values()) - TRACK_WIDTH // 2
     return result
+
+
+def row_height(w, gate_tracks, diffusion_tracks):
+    """A row from its bottom diffusion track to its top gate track in nm, as row() draws it."""
+    above = HEAD_GAP + nm(kit.RULES["Cnt.a"]) + nm(kit.RULES["Cnt.d"]) + TRACK_CLEAR
+    below = nm(kit.RULES["Gat.c"]) + TRACK_CLEAR
+    tracks = (gate_tracks - 1 + diffusion_tracks - 1) * TRACK_PITCH + 2 * TRACK_WIDTH
+    return nm(w) + above + below + tracks
+
+
+def activ_length(l, fingers):
+    """Activ of the kit's PCell in nm: a contact stripe, then a gate and a stripe for every finger."""
+    contact = nm(kit.RULES["Cnt.a"])
+    pitch = nm(l) + contact + 2 * nm(kit.RULES["Cnt.f"])
+    return fingers * pitch + contact + 2 * nm(kit.RULES["Cnt.c"])
 
 
 def alternate(fingers):

@@ -7,11 +7,9 @@ separates a reference unit from an output unit where they meet. The units
 follow a palindrome, so the reference's and the output's centroids coincide.
 """
 
-import klayout.db as db
-
-from .. import arrange, kit
+from .. import arrange
 from ..checks import ParameterError, check_count, check_device, check_size
-from ..devices import FINGERS_MAX, HEAD_GAP, TRACK_CLEAR, TRACK_PITCH, TRACK_WIDTH, row
+from ..devices import FINGERS_MAX, row
 from ..route import new_layout, nm, pin, track_pin
 from ..spice import Subckt, um
 from . import guard_ring
@@ -26,10 +24,6 @@ DRAIN = {"R": "in", "O": "out"}
 MIRROR_DIFFUSION_TRACKS = ["s", "mr", "mo", "b"]
 CASCODE_GATE_TRACKS = ["bias", "b"]
 CASCODE_DIFFUSION_TRACKS = ["mr", "mo", "in", "out", "b"]
-
-# outline of the rows, nm
-TRACK_END = 200         # devices.row runs its tracks this far past the outer contact stripes
-PCELL_OVERHANG = {"sg13_hv_nmos": 270, "sg13_hv_pmos": 620}    # ThickGateOx (TGO.a) or NWell (NW.c1) past Activ
 
 
 def ports(diode):
@@ -72,21 +66,6 @@ def joined(diode):
     return ["mr", "mo", "in"] if diode else ["mr", "mo"]
 
 
-def _row_height(w, gate_tracks, diffusion_tracks):
-    """A row from its bottom diffusion track to its top gate track, as devices.row draws it."""
-    above = HEAD_GAP + nm(kit.RULES["Cnt.a"]) + nm(kit.RULES["Cnt.d"]) + TRACK_CLEAR
-    below = nm(kit.RULES["Gat.c"]) + TRACK_CLEAR
-    tracks = (gate_tracks - 1 + diffusion_tracks - 1) * TRACK_PITCH + 2 * TRACK_WIDTH
-    return nm(w) + above + below + tracks
-
-
-def _activ_length(l, fingers):
-    """Activ of the kit's PCell: a contact stripe, then a gate and a stripe for every finger."""
-    contact = nm(kit.RULES["Cnt.a"])
-    pitch = nm(l) + contact + 2 * nm(kit.RULES["Cnt.f"])
-    return fingers * pitch + contact + 2 * nm(kit.RULES["Cnt.c"])
-
-
 def ring_inner(device, w, l, reference, output, cascode_w, cascode_l, diode, dummies):
     """Inner edge of the bulk ring in nm, worked out from the sizes so that check() needs no drawing.
 
@@ -96,15 +75,9 @@ def ring_inner(device, w, l, reference, output, cascode_w, cascode_l, diode, dum
     order = unit_order(reference, output)
     mirror_fingers = len(mirror_row_nets(order, dummies, "g")[0])
     cascode_fingers = len(cascode_row_nets(order, dummies)[0])
-
-    height = (_row_height(w, 2, len(MIRROR_DIFFUSION_TRACKS)) + arrange.ROW_SPACE
-              + _row_height(cascode_w, len(CASCODE_GATE_TRACKS), len(CASCODE_DIFFUSION_TRACKS)))
-    track_left = nm(kit.RULES["Cnt.c"]) - TRACK_END
-    strap_left = (track_left - arrange.STRAP_CLEAR - (len(joined(diode)) - 1) * arrange.STRAP_PITCH
-                  - arrange.STRAP_WIDTH // 2)
-    left = min(strap_left, -PCELL_OVERHANG[device])
-    right = max(_activ_length(l, mirror_fingers), _activ_length(cascode_l, cascode_fingers)) + PCELL_OVERHANG[device]
-    return db.Box(left, 0, right, height).enlarged(arrange.RING_MARGIN, arrange.RING_MARGIN)
+    rows = [(w, l, mirror_fingers, 2, len(MIRROR_DIFFUSION_TRACKS)),
+            (cascode_w, cascode_l, cascode_fingers, len(CASCODE_GATE_TRACKS), len(CASCODE_DIFFUSION_TRACKS))]
+    return arrange.ring_inner(device, rows, len(joined(diode)))
 
 
 def unit_order(reference, output):
