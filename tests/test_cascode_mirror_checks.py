@@ -114,7 +114,9 @@ def test_rows_too_tall_for_the_ring_taps_fail():
 
 
 def test_ring_just_too_tall_fails():
-    fails([r"bulk ring of 492\.470 x 40\.005 um", r"20\.003 um from its taps", "LU.a and LU.b"],
+    fails([r"bulk ring of 492\.470 x 40\.005 um", r"20\.003 um from its taps", "LU.a and LU.b",
+           r"The height is the smaller side and decides\. It is set by w and cascode_w, so use a narrower w or "
+           r"cascode_w$"],
           **{**M3, "cascode_w": 29.025})
 
 
@@ -124,7 +126,9 @@ def test_ring_just_tall_enough_passes():
 
 def test_ring_just_too_wide_fails():
     # a 57.24 um cascode makes the ring tall, so its width decides
-    fails([r"bulk ring of 40\.030 x 68\.220 um", r"20\.015 um from its taps"], l=4.205, cascode_w=57.24)
+    fails([r"bulk ring of 40\.030 x 68\.220 um", r"20\.015 um from its taps",
+           r"The width is the smaller side and decides\. It is set by l, cascode_l, reference, output and dummies, "
+           r"so use a shorter l or cascode_l, or fewer units or dummies$"], l=4.205, cascode_w=57.24)
 
 
 def test_ring_just_wide_enough_passes():
@@ -158,9 +162,9 @@ def test_checked_ring_is_the_drawn_ring(monkeypatch, change):
     drawn = []
     reach = guard_ring.check_latch_up
 
-    def record(inner):
+    def record(inner, advice=None):
         drawn.append(inner)
-        reach(inner)
+        reach(inner, advice)
 
     monkeypatch.setattr(guard_ring, "check_latch_up", record)
     point = {**GOOD, **change}

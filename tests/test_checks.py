@@ -163,7 +163,8 @@ def test_probe_ring_at_latch_up_reach_passes():
 
 
 def test_probe_ring_just_past_latch_up_reach_fails():
-    fails(lambda: guard_ring.layout("ring", "substrate", 40.005, 40.005, PROBE), r"20\.003 um", r"LU\.a and LU\.b")
+    fails(lambda: guard_ring.layout("ring", "substrate", 40.005, 40.005, PROBE), r"20\.003 um", r"LU\.a and LU\.b",
+          r"use a smaller inner_width, or leave out the probe$")
 
 
 def test_ring_without_device_is_not_held_to_latch_up_reach():

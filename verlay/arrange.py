@@ -68,13 +68,14 @@ def ring_inner(device, rows, straps=0):
     return db.Box(left, 0, right, height).enlarged(RING_MARGIN, RING_MARGIN)
 
 
-def bulk_ring(top, device, placed, bulk="b"):
+def bulk_ring(top, device, placed, bulk="b", advice=None):
     """A guard ring of the device's bulk kind around everything drawn so far, tied to each bulk track.
 
-    Returns the ring's Metal1 bands, inner ring first.
+    advice goes to guard_ring.check_latch_up. Returns the ring's Metal1
+    bands, inner ring first.
     """
     inner = top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
-    guard_ring.check_latch_up(inner)
+    guard_ring.check_latch_up(inner, advice)
     kind = "nwell" if kit.DEVICES[device]["well"] else "substrate"
     bands = guard_ring.draw(top, kind, inner)
     ring_left = inner.left - guard_ring.RING_WIDTH // 2

@@ -25,6 +25,12 @@ MIRROR_DIFFUSION_TRACKS = ["s", "mr", "mo", "b"]
 CASCODE_GATE_TRACKS = ["bias", "b"]
 CASCODE_DIFFUSION_TRACKS = ["mr", "mo", "in", "out", "b"]
 
+# what sets each side of the bulk ring's inside
+RING_ADVICE = {
+    "width": ("l, cascode_l, reference, output and dummies", "use a shorter l or cascode_l, or fewer units or dummies"),
+    "height": ("w and cascode_w", "use a narrower w or cascode_w"),
+}
+
 
 def ports(diode):
     return ["in", "out", "bias", "s", "b"] if diode else ["in", "out", "bias", "g", "s", "b"]
@@ -51,15 +57,7 @@ def check(device, w, l, reference, output, cascode_w, cascode_l, diode, dummies)
 
     # latch-up reach of the bulk ring
     inner = ring_inner(device, w, l, reference, output, cascode_w, cascode_l, diode, dummies)
-    try:
-        guard_ring.check_latch_up(inner)
-    except ParameterError as error:
-        # the ring follows the rows here, so guard_ring's advice of a smaller ring does not apply
-        reach = min(inner.width(), inner.height()) / 2 / 1000
-        raise ParameterError(
-            f"the rows need a bulk ring of {inner.width() / 1000:.3f} x {inner.height() / 1000:.3f} um "
-            f"inside, whose middle is {reach:.3f} um from its taps, more than latch-up rules LU.a and LU.b "
-            f"allow; use fewer or narrower fingers") from error
+    guard_ring.check_latch_up(inner, RING_ADVICE)
 
 
 def joined(diode):
@@ -136,7 +134,7 @@ def layout(name, device, w, l, reference, output, cascode_w, cascode_l, diode, d
                   CASCODE_GATE_TRACKS, CASCODE_DIFFUSION_TRACKS)
     placed = arrange.stack(top, [mirror, cascode])
     arrange.join(top, placed, joined(diode))
-    bands = arrange.bulk_ring(top, device, placed)
+    bands = arrange.bulk_ring(top, device, placed, advice=RING_ADVICE)
 
     # ports
     for net in ports(diode):

@@ -12,10 +12,16 @@ from ..checks import check_count, check_device, check_size
 from ..devices import row
 from ..route import new_layout, nm, pin, track_pin
 from ..spice import Subckt, um
+from . import guard_ring
 
 PORTS = ["d1", "d2", "g1", "g2", "s", "b"]
 FINGERS_MAX = 32
 DUMMIES_MAX = 8
+
+# tracks of every row, from the row outwards, and the nets strapped across two rows
+GATE_TRACKS = ["g1", "g2", "b"]
+DIFFUSION_TRACKS = ["s", "d1", "d2", "b"]
+SIGNAL_NETS = ["g1", "g2", "s", "d1", "d2"]
 
 
 def check(device, w, l, fingers, dummies):
@@ -23,6 +29,24 @@ def check(device, w, l, fingers, dummies):
     check_size(device, w, l)
     check_count("fingers", fingers, 2, FINGERS_MAX, even=True)
     check_count("dummies", dummies, 1, DUMMIES_MAX)
+    guard_ring.check_latch_up(ring_inner(device, w, l, fingers, dummies), ring_advice(fingers))
+
+
+def ring_inner(device, w, l, fingers, dummies):
+    """Inner edge of the bulk ring in nm, as layout() draws it, from the sizes alone."""
+    patterns = row_patterns(fingers)
+    rows = [(w, l, len(pattern) + 2 * dummies, len(GATE_TRACKS), len(DIFFUSION_TRACKS)) for pattern in patterns]
+    straps = len(SIGNAL_NETS) if len(rows) > 1 else 0
+    return arrange.ring_inner(device, rows, straps)
+
+
+def ring_advice(fingers):
+    """What sets each side of the ring's inside, for the latch-up refusal."""
+    if fingers == 2:
+        height = ("w", "use a narrower w")
+    else:
+        height = ("w and fingers (4 or more a side take two rows)", "use a narrower w, or 2 fingers a side in one row")
+    return {"width": ("l, fingers and dummies", "use a shorter l, or fewer fingers or dummies"), "height": height}
 
 
 def row_patterns(fingers):
@@ -49,24 +73,21 @@ def layout(name, device, w, l, fingers, dummies):
     check(device, w, l, fingers, dummies)
     target = new_layout()
     top = target.create_cell(name)
-    gate_order = ["g1", "g2", "b"]
-    diffusion_order = ["s", "d1", "d2", "b"]
 
     # rows
     rows = []
     for index, pattern in enumerate(row_patterns(fingers)):
         gates, diffusions = row_nets(pattern, dummies)
-        built = row(target, f"{name}_row{index}", device, w, l, gates, diffusions, gate_order, diffusion_order)
+        built = row(target, f"{name}_row{index}", device, w, l, gates, diffusions, GATE_TRACKS, DIFFUSION_TRACKS)
         rows.append(built)
     placed = arrange.stack(top, rows)
-    signal_nets = ["g1", "g2", "s", "d1", "d2"]
     if len(placed) > 1:
-        arrange.join(top, placed, signal_nets)
-    bands = arrange.bulk_ring(top, device, placed)
+        arrange.join(top, placed, SIGNAL_NETS)
+    bands = arrange.bulk_ring(top, device, placed, advice=ring_advice(fingers))
 
     # ports
     first, offset = placed[0]
-    for net in signal_nets:
+    for net in SIGNAL_NETS:
         track_pin(top, first.left, first.track_y(net)[0] + offset, net)
     pin(top, "Metal1", bands[0][0], "b")
     return target

@@ -19,7 +19,14 @@ INNER_MIN = 1.0
 INNER_MAX = 2000.0
 
 
-def check(kind, inner_width, inner_height):
+# what sets each side of the inside, and what to change
+RING_ADVICE = {
+    "width": ("inner_width", "use a smaller inner_width, or leave out the probe"),
+    "height": ("inner_height", "use a smaller inner_height, or leave out the probe"),
+}
+
+
+def check(kind, inner_width, inner_height, probe=None):
     if kind not in KINDS:
         raise ParameterError(f"kind = {kind!r} is not one of {', '.join(KINDS)}")
     for name, value in (("inner_width", inner_width), ("inner_height", inner_height)):
@@ -28,6 +35,11 @@ def check(kind, inner_width, inner_height):
         if not INNER_MIN <= value <= INNER_MAX:
             raise ParameterError(f"{name} = {value} um is outside {INNER_MIN} to {INNER_MAX} um")
         check_grid(name, value)
+    check_probe(kind, probe)
+
+    # a ring alone holds no device, so only a probe is held to the reach
+    if probe is not None:
+        check_latch_up(db.Box(0, 0, nm(inner_width), nm(inner_height)), RING_ADVICE)
 
 
 def band_boxes(inner, width):
@@ -84,14 +96,26 @@ def draw(cell, kind, inner):
     return bands
 
 
-def check_latch_up(inner):
-    """Every point of a device centred in the ring must lie within LU.a and LU.b of the ring's taps."""
+def check_latch_up(inner, advice=None):
+    """Every point of a device centred in the ring must lie within LU.a and LU.b of the ring's taps.
+
+    inner is the ring's inside in nm. advice gives, for its "width" and its
+    "height", the parameters that set that side and what the user can change,
+    and the refusal quotes the side that decides.
+    """
     reach = min(inner.width(), inner.height()) / 2 / 1000
     limit = min(kit.RULES["LU.a"], kit.RULES["LU.b"])
-    if reach > limit:
-        raise ParameterError(
-            f"the middle of the ring is {reach:.3f} um from its taps, more than the {limit} um that "
-            f"latch-up rules LU.a and LU.b allow; use fewer or narrower fingers, or a smaller ring")
+    if reach <= limit:
+        return
+    message = (f"the bulk ring of {inner.width() / 1000:.3f} x {inner.height() / 1000:.3f} um inside has its "
+               f"middle {reach:.3f} um from its taps, more than the {limit} um that latch-up rules LU.a and "
+               f"LU.b allow")
+    if advice:
+        side, other = ("width", "height") if inner.width() <= inner.height() else ("height", "width")
+        smaller = "the smaller side" if inner.width() != inner.height() else f"as large as the {other}"
+        setters, change = advice[side]
+        message += f". The {side} is {smaller} and decides. It is set by {setters}, so {change}"
+    raise ParameterError(message)
 
 
 def ports(kind):
@@ -117,15 +141,13 @@ def check_probe(kind, probe):
 
 
 def layout(name, kind, inner_width, inner_height, probe=None):
-    check(kind, inner_width, inner_height)
-    check_probe(kind, probe)
+    check(kind, inner_width, inner_height, probe)
     target = new_layout()
     cell = target.create_cell(name)
     inner = db.Box(0, 0, nm(inner_width), nm(inner_height))
 
     # probe device
     if probe:
-        check_latch_up(inner)
         fingers = probe["fingers"]
         built = row(target, f"{name}_probe", probe["device"], probe["w"], probe["l"],
                     ["g"] * fingers, alternate(fingers), ["g"], ["s", "d"])
@@ -148,8 +170,7 @@ def layout(name, kind, inner_width, inner_height, probe=None):
 
 
 def schematic(name, kind, inner_width, inner_height, probe=None):
-    check(kind, inner_width, inner_height)
-    check_probe(kind, probe)
+    check(kind, inner_width, inner_height, probe)
     circuit = Subckt(name, (["d", "g", "s"] if probe else []) + ports(kind))
     if probe:
         finger_devices(circuit, probe["device"], probe["w"], probe["l"], probe["fingers"],
