@@ -43,7 +43,15 @@ maximum raises ``ParameterError`` with the parameter's name and range.
 Because the only taps are in the ring, a cell is also refused when the middle
 of its ring lies more than 20 um from the taps (the latch-up rules LU.a and
 LU.b). A p-channel pair of two 100 um by 20 um fingers a side is such a
-case, while two rows of eight 40 um by 2 um fingers a side still fit.
+case, while two rows of eight 40 um by 2 um fingers a side still fit. The
+middle is within reach whenever one side of the ring's inside is 40 um or
+less, so only rows that are both long and tall are refused. Each primitive
+works out its ring's inside from its parameters in its check, before
+anything is drawn, and the refusal names the side that decides and the
+parameters of that primitive that set it. The limits that this puts inside
+the ranges above are given with each primitive. They were found with
+doc/runs/latch_up_reach.py, which calls each primitive's check and bisects
+one size at a time on the 5 nm grid.
 
 diff_pair
 ---------
@@ -77,6 +85,48 @@ joined by Metal3 straps on the left.
      - even, 2 to 32
    * - dummies, per row end
      - 1 to 8
+
+The height of the ring's inside is set by w and by the number of rows, and
+its width by l, the fingers and the dummies. At l = 20 um every row is
+longer than 40 um, so the height decides and the table gives the largest w.
+At w = 100 um the pair is taller than 40 um, so the width decides and the
+table gives the largest l. Every row has one dummy at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers a side
+     - Largest w at l = 20 um
+     - Largest l at w = 100 um, n-channel
+     - Largest l at w = 100 um, p-channel
+   * - 2 (one row)
+     - 34.46 um
+     - 6.01 um
+     - 5.895 um
+   * - 4 (two rows)
+     - 14.71 um
+     - 5.525 um
+     - 5.47 um
+   * - 8
+     - 14.71 um
+     - 3.165 um
+     - 3.13 um
+   * - 16
+     - 14.71 um
+     - 1.585 um
+     - 1.57 um
+   * - 32
+     - 14.71 um
+     - 0.66 um
+     - 0.65 um
+
+The largest w is the same for both devices and for any number of dummies,
+and up to it every l to 20 um fits. Four fingers a side have rows as long
+as two fingers a side, but the Metal3 straps of the two rows widen the ring
+by 2.9 um (n-channel) or 2.6 um (p-channel, whose n-well already reaches
+further left). Each further dummy adds two fingers to every row, l + 0.38 um
+each. The conveyor's pair (n-channel, w 4 um, l 2 um, 2 fingers a side)
+has a ring of 15.92 x 9.54 um inside.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +277,12 @@ a p-channel device in an n-well ring). Its d, g and s are ports of the
 sweep cell, so LVS checks that the ring is the probe's bulk and that the
 ring is one net. The probe must fit in the inner box with 0.4 um to spare.
 
+With a probe, the ring is also held to the latch-up reach, so the smaller of
+inner_width and inner_height must be 40 um or less. A 40 x 40 um ring
+passes and a 40.005 x 40.005 um ring is refused, with advice to make that
+side smaller or to leave out the probe. A ring without a probe holds no
+device and can be as large as its range allows.
+
 .. figure:: images/guard_ring_both_30x30.png
 
    guard_ring_both_30x30, an n-well ring inside a substrate ring around its
@@ -320,6 +376,15 @@ bulk port.
 
 The cascode row with its separating fingers must fit the 64 fingers of a
 row, so for example 8 reference and 15 output units allow one dummy only.
+
+The height of the ring's inside is w + cascode_w plus 9.98 um of tracks and
+margins, so w + cascode_w up to 30.02 um fits at any length and unit count.
+M3's mirror (1:10, w 1 um, l 20 um) takes cascode_w up to 29.02 um, and its
+ring is 492.47 x 12.98 um inside. Above that sum the rows must stay
+within 40 um of width, which is set by l, cascode_l, the units and the
+dummies. A 1:2 mirror with a 57.24 by 0.5 um cascode and w = 1 um takes l
+up to 4.2 um, and 1:10 with w = cascode_w = 100 um fits at the minimum
+lengths of 0.45 um. These figures come from doc/runs/latch_up_reach.py.
 
 .. list-table::
    :header-rows: 1
@@ -839,6 +904,43 @@ design review). There are no dummies.
      - as for the device layer
    * - segments
      - 2 to 8
+
+The width of the ring's inside is set by l and the segments, and its height
+by w and the segments, since every inner node adds a track under the row.
+The table gives the largest w at l = 20 um, where the height decides, and
+the largest l at w = 100 um, where the width decides (from
+doc/runs/latch_up_reach.py). Up to the largest w every l to 20 um fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segments
+     - Largest w at l = 20 um
+     - Largest l at w = 100 um
+   * - 2
+     - 36.26 um
+     - 18.45 um
+   * - 3
+     - 35.66 um
+     - 12.17 um
+   * - 4
+     - 35.06 um
+     - 9.035 um
+   * - 5
+     - 34.46 um
+     - 7.15 um
+   * - 6
+     - 33.86 um
+     - 5.895 um
+   * - 7
+     - 33.26 um
+     - 5.0 um
+   * - 8
+     - 32.66 um
+     - 4.325 um
+
+The channel's candidate (w 0.3 um, l 0.45 um, 2 segments) has a ring of
+4.0 x 4.04 um inside.
 
 .. list-table::
    :header-rows: 1
