@@ -134,14 +134,14 @@ def test_chain_layout_refuses_the_ring_before_drawing(monkeypatch):
 
 # guard_ring, whose size is its own
 
-@pytest.mark.parametrize("width, height, side", [(40.0, 40.005, None), (40.005, 40.0, None),
-                                                 (45.0, 40.005, "height"), (40.005, 45.0, "width")])
-def test_probe_ring_names_the_deciding_size(width, height, side):
-    call = lambda: guard_ring.check("substrate", width, height, PROBE)  # noqa: E731
-    if side is None:
-        call()
-        return
-    text = refused(call, side, f"inner_{side}")
+@pytest.mark.parametrize("width, height", [(40.0, 40.005), (40.005, 40.0)])
+def test_probe_ring_with_one_side_in_reach_passes(width, height):
+    guard_ring.check("substrate", width, height, PROBE)
+
+
+@pytest.mark.parametrize("width, height, side", [(45.0, 40.005, "height"), (40.005, 45.0, "width")])
+def test_probe_ring_just_past_reach_names_the_deciding_size(width, height, side):
+    text = refused(lambda: guard_ring.check("substrate", width, height, PROBE), side, f"inner_{side}")
     assert f"use a smaller inner_{side}, or leave out the probe" in text
 
 
