@@ -75,7 +75,10 @@ class Run:
         times = {index * GRID for index in range(round(self.end / GRID) + 1)}
         for nominal, skew in self.hand_overs:
             times.update((nominal - EDGE / 2, nominal + EDGE / 2, nominal + skew - EDGE / 2, nominal + skew + EDGE / 2))
-            # a point where each slot is judged, so that the hand figures need no interpolation
+            # a point where each slot is judged, as the deck's breakpoints give, at the skew the
+            # script reads (20 ns for 19.55 ns, say), and one at the skew itself
+            read = settle.skew_of(skew)
+            times.add(nominal + min(skew if read is None else read, 0.0) - JUDGE_LEAD)
             times.add(nominal + min(skew, 0.0) - JUDGE_LEAD)
         times.update(start for start, _, _ in starts)
         times.update(time for time, _ in self.dips)
@@ -310,6 +313,44 @@ def test_residue_either_side_of_one_percent(tmp_path, target):
     tau = 3.116e-6 / math.log(100 / target)
     figures = settle.measure(write_all(tmp_path, taus={"small_bottom": {4: tau}}))
     assert figures["error_pct"] == figures["error_pct_small_bottom"] == pytest.approx(target, rel=1e-4)
+
+
+# a time point at every judged instant
+
+def judged_instant(slot):
+    """Where slot N (1 to 10) of the standard timeline is judged."""
+    _, skew = timeline()[0][slot + 1] if slot < len(SHORT_SKEWS) else (None, 0.0)
+    return FRAME_EDGE + slot * SLOT + min(skew, 0.0) - JUDGE_LEAD
+
+
+def move_point(lines, time, shift):
+    index = line_at(lines, time - 1e-15)
+    set_word(lines, index, 0, f"{float(lines[index].split()[0]) + shift:.15e}")
+
+
+@pytest.mark.parametrize("reference", [None, "A", "B"])
+def test_point_just_inside_a_picosecond_of_the_judged_instant(tmp_path, reference):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "small_top", lambda lines: move_point(lines, judged_instant(4), 0.9e-12), reference)
+    figures = settle.measure(tmp_path)
+    assert figures["error_pct_small_top"] == pytest.approx(error(4), rel=1e-4)
+
+
+@pytest.mark.parametrize("reference, shift", [(None, 1.1e-12), ("A", -1.1e-12), ("B", 1.1e-12)])
+def test_point_just_past_a_picosecond_from_the_judged_instant_fails(tmp_path, reference, shift):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "small_top", lambda lines: move_point(lines, judged_instant(4), shift), reference)
+    name = settle.file_name("small_top", reference)
+    with pytest.raises(MeasureError, match=rf"{name}: the slot judged at 72.4930 us has no time point there"):
+        settle.measure(tmp_path)
+
+
+@pytest.mark.parametrize("slot", [1, 6])
+def test_judged_instant_without_a_point_fails_in_the_first_or_last_slot(tmp_path, slot):
+    write_all(tmp_path)
+    edit_lines(tmp_path, "full", lambda lines: lines.pop(line_at(lines, judged_instant(slot) - 1e-15)))
+    with pytest.raises(MeasureError, match=rf"settle_full.txt: the slot judged at {judged_instant(slot) * 1e6:.4f} us"):
+        settle.measure(tmp_path)
 
 
 # Mx's least current in the judged slots

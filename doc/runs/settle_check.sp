@@ -96,6 +96,11 @@ Vowner owner 0 pwl(
 + 72.4985u 0  75.6225u 0  75.6235u 1  78.7695u 1  78.7705u 0  81.8945u 0
 + 81.8955u 1  84.9795u 1  84.9805u 0  88.1045u 0  88.1055u 1)
 
+* a time point where each slot after the frame is judged, 5 ns before the next hand-over's first edge
+Vjudged judged 0 pwl(0 0  63.120u 0  66.245u 0  69.370u 0  72.493u 0  75.618u 0  78.745u 0
++ 81.870u 0  84.975u 0  88.100u 0  91.245u 0)
+Rjudged judged 0 1k
+
 * input steps, and the owners of the references
 Vstep step 0 pwl(0 0 0.9995u 0 1.0005u 1)
 Vrow_a row_a 0 0

@@ -47,6 +47,10 @@ DRIFT_POINTS = 2000
 # early, so that neither the next gap nor the next overlap reaches the judged value.
 JUDGE_LEAD = 5e-9
 
+# The deck puts a breakpoint at every judged instant, so that the time step never moves the
+# instant read; a judged instant further than this from a time point of the run fails.
+POINT_TOLERANCE = 1e-12
+
 # R6: a stuck output, or inputs that never reach the gate, gives a step far from gain x input step
 STEP_TOLERANCE = 0.2
 
@@ -247,6 +251,16 @@ def drift(columns, start, stop):
     return line(points, values)[0]
 
 
+def check_point(path, times, time):
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{path}: the slot judged at {time * 1e6:.4f} us is outside the run")
+    index = bisect.bisect_left(times, time)
+    nearest = min(abs(times[position] - time) for position in (index - 1, index) if 0 <= position < len(times))
+    if nearest > POINT_TOLERANCE:
+        raise MeasureError(f"{path}: the slot judged at {time * 1e6:.4f} us has no time point there "
+                           f"(the nearest is {nearest * 1e9:.3g} ns away), so the deck has no breakpoint at it")
+
+
 def least_between(times, values, start, stop):
     inside = [value for time, value in zip(times, values) if start < time < stop]
     return min([at(times, values, start), at(times, values, stop), *inside])
@@ -279,6 +293,9 @@ def judge_case(case, path, columns, references):
     for slot in every_slot:
         if slot.opened_by is None or slot is frame:
             continue
+        check_point(path, times, slot.judged_at)
+        for row, reference in references.items():
+            check_point(Path(path).with_name(file_name(case, row)), reference["time"], slot.judged_at)
         slot.value = at(times, outputs, slot.judged_at)
         levels = {row: at(reference["time"], reference["out_v"], slot.judged_at)
                   for row, reference in references.items()}
