@@ -142,7 +142,7 @@ Lrow15 v1 xrow15.g 1e8
 * ti are held by inductors, which keep their currents through the transient.
 Lgate v1 xdut.xp.g 1e8
 Ltrim xdut.xb.trim servo_level 1e8
-Vservo servo_level vdd -1.21
+Vservo servo_level vdd -1.23
 Eti ti_hold 0 xdut.tref 0 1
 Lti ti_hold xdut.ti 1e8
 
@@ -157,8 +157,8 @@ Lti ti_hold xdut.ti 1e8
 setplot const
 let error = 0
 * servo level: secant steps below vdd that null the current holding ti at tref
-set t0 = -1.21
-set t1 = -1.20
+set t0 = -1.23
+set t1 = -1.24
 alter vservo dc = $t0
 op
 let error = 1e9 * i(lti)

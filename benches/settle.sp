@@ -13,8 +13,8 @@ Channel settle testbench: two rows handed over on a column of 16, 15 pF at out
 .param late = 2n
 .param stress = 20n
 .param stress_cases = 0
-* the 20 ns cases need 20 ns steps
-.param step = 100n
+.param step = 20n
+.param judge_lead = 5n
 .csparam stop_time = {stress_cases > 0 ? scan + 10 * slot : scan + 6 * slot}
 .csparam max_step = {step}
 
@@ -81,6 +81,13 @@ Vsb scan_b 0 pwl(
 + {scan+4*slot-edge/2} 1 {scan+4*slot+edge/2} 0
 + {scan+5*slot-late-edge/2} 0 {scan+5*slot-late+edge/2} 1)
 .endif
+* The post script reads each slot 5 ns before the next hand-over's first edge,
+* which comes 0, 2 or 20 ns before the slot's end. The corners of this pulse
+* put a time point at each of those instants (and one more at 4 ns) in every
+* run, so that the time step never moves the instant read.
+Vjudged judged 0 pulse(0 1 {scan+slot-stress-judge_lead} {stress-late} 1n {late} {slot})
+Rjudged judged 0 1k
+
 * The scan drives the rows' selects from the lists above. A reference run
 * instead selects one of the two rows from the channel's row hand-over on
 * and keeps it selected to the end.
@@ -134,7 +141,7 @@ Lrow15 v1 xrow15.g 1e8
 * ti are held by inductors, which keep their currents through the transient.
 Lgate v1 xdut.xp.g 1e8
 Ltrim xdut.xb.trim servo_level 1e8
-Vservo servo_level vdd -1.21
+Vservo servo_level vdd -1.23
 Eti ti_hold 0 xdut.tref 0 1
 Lti ti_hold xdut.ti 1e8
 
@@ -151,8 +158,8 @@ Lti ti_hold xdut.ti 1e8
 setplot const
 let error = 0
 * servo level: secant steps below vdd that null the current holding ti at tref
-set t0 = -1.21
-set t1 = -1.20
+set t0 = -1.23
+set t1 = -1.24
 alter vservo dc = $t0
 op
 let error = 1e9 * i(lti)
@@ -233,8 +240,8 @@ repeat 3
   set step_b = "$&step_b_v"
   alter @vina[pwl] = [ 0 0 0.2u 0 0.21u $step_a ]
   alter @vinb[pwl] = [ 0 0 0.2u 0 0.21u $step_b ]
-  * The 20 ns cases run with 20 ns steps: with steps of up to 100 ns or
-  * trapezoidal integration they stopped the run now and then.
+  * The 20 ns cases stopped the run now and then with steps of up to 100 ns
+  * or with trapezoidal integration.
   tran 20n $&const.stop_time 0 $&const.max_step
   let out_v = v(out)
   let select_a = v(select_a)

@@ -10,8 +10,8 @@ Signal path
 -----------
 
 The electrode drives the gate of M1 (g) through Cin, a 10 pF MIM array.
-M0, a two-segment pseudo-resistor, biases g at v1. M1 (1000/2 as 100
-fingers of 10/2) runs at 10 uA all the time. Its current goes through M2
+M0, a two-segment pseudo-resistor, biases g at v1. M1 (1000/2 as 20
+fingers of 50/2) runs at 10 uA all the time. Its current goes through M2
 onto the column (col) when the row is selected and through M2b to dump when
 it is not. The conveyor holds col at v2 (1.5 V). M3, a 1:10 cascoded mirror
 in the bias cell, sinks 10 uA from col, and the servo's trim sinks a little
@@ -77,10 +77,10 @@ Every finger is an instance of its own. Currents are ratios of ibias
      - Reason
    * - preamp.cin
      - 8 x 8 units of 10.11 um
-     - 10.08 pF, the reference point's Cin (primitive mim_array_u10p11_r8_c8_d)
+     - 10.08 pF, the reference point's Cin (primitive mim_array_u10p11_r8_c8_d). Small units keep the dummy ring small (see "M1 in 20 fingers" for what the 64 units cost)
    * - preamp.m1
-     - 100 x 10/2
-     - the reference point, 1000/2 in separate fingers for the least threshold spread
+     - 20 x 50/2
+     - the reference point, 1000/2. Its fingers are not matched one by one, so it is drawn as few wide ones, because every scanning testbench carries 16 rows and the extracted netlist holds a device a finger (see "M1 in 20 fingers")
    * - preamp.m2
      - 20/0.5
      - M2 and M2b, short and wide so that their VSG at 10 uA (0.71 V) leaves M1 0.25 V
@@ -97,7 +97,7 @@ Every finger is an instance of its own. Currents are ratios of ibias
      - 1/20
      - a long pair, so that its steering range is wide at the integrator's output
    * - bias.replica, replica_cascode, replica_sink
-     - 10 x 10/2, 2/0.5, 2 fingers
+     - 2 x 50/2, 2/0.5, 2 fingers
      - M1 at 1:10 carrying 1 uA, its drain held at M1's by a 1:10 copy of M2
    * - bias.vcas_diode
      - 1/5
@@ -116,7 +116,7 @@ Every finger is an instance of its own. Currents are ratios of ibias
      - cascode level near 1.5 V for the M3 mirror
    * - bias.nlo_diode, plo_diode, nq_diode
      - 50 x 2/2, 50 x 2/2, 2/2
-     - weak-inversion lines at 10 nA, 0.2 nA and 0.24 nA a finger for the replica and the servo
+     - weak-inversion lines at 10 nA, 0.2 nA and 0.24 nA a finger for the replica and the servo. Each 50:1 ratio rests on identical 2/2 units, so they stay units (see "M1 in 20 fingers")
    * - bias.m0_replica, m0_replica_sink
      - 10 x 0.3/0.45, 0.3/12
      - M0's own geometry at about 0.5 pA a finger, so M0 reads about 100 GOhm
@@ -143,7 +143,7 @@ Every finger is an instance of its own. Currents are ratios of ibias
      - 3 uA, so Rt carries 2 uA and ti sits at 1.32 V
    * - conveyor.rt
      - 26 x 0.5/50 rppd
-     - 660 kOhm at typical, so k x Rt is about 6.6 MOhm
+     - 660 kOhm at typical, so k x Rt is about 6.6 MOhm. Its body is part of ti's capacitance, so its segments are left to the sizing step
    * - conveyor.rc, cc
      - 9 x 0.5/50 rppd, 1 x 5 units of 13 um in a dummy ring
      - 229 kOhm and 1.27 pF, so that the loop crosses at least 0.7 MHz at tt with out at the bottom of the range (see Conveyor loop)
@@ -156,6 +156,140 @@ Every finger is an instance of its own. Currents are ratios of ibias
    * - conveyor.tref_top, tref_bottom
      - 150 and 100 x 0.5/50 rppd
      - 0.4 vdd at 0.5 uA
+
+M1 in 20 fingers
+~~~~~~~~~~~~~~~~
+
+M1 was first drawn as 100 separate fingers of 10/2. Its fingers are not
+matched one by one with anything, so the rows' spread follows M1's total
+area, except for the kit's length mismatch, which is drawn once a finger
+and does not shrink with area. By hand that term raises M1's threshold
+sigma at the gate by about 2 % with 20 fingers of 50/2 (0.10 to 0.102 mV).
+Simulation time, on the other hand, follows the count of devices. Every
+scanning testbench (settle, spread, recon and loop) carries 16 rows, and
+the 100 fingers a row made 1,600 of the 1,986 MOS devices in each of them.
+With 20 fingers a row holds 24 devices and such a testbench 698. The
+replica in the bias cell follows at 2 fingers of 50/2, so the ratio stays
+1:10 at M1's own finger geometry. The extracted netlist holds a device for
+every drawn finger, so the saving stays after layout. Note for the layout
+that 20 fingers of 50 um in one row need a ring of 49.9 x 54.3 um inside,
+past the latch-up reach (see the primitives' datasheet), while two rows of
+10 fingers fit (27.5 x 108.2 um).
+
+The rows with M1 in 20 fingers against the sign-off run of the design
+before (c8d4c4e, `taskset -c 0,1 signoff run signoff/channel.toml` in a
+work tree of that commit on 2026-12-24, nothing else running). The new
+figures are from `taskset -c 0-4 signoff run signoff/channel.toml` in the
+work tree on the same day, except settle, mx_min_ua and recon_gain, which
+come from run scan20 (section "Settling"), because that sign-off voided
+the settle run at tt when an operating point of its servo search failed
+(section "Operating point"). The settle testbench's step also changed from
+100 to 20 ns between the two, which moves its figures more than M1 does
+(section "Time step").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - tt, now / before
+     - slow, now / before
+     - fast, now / before
+     - Limit
+   * - gain (dB)
+     - 59.615 / 59.616
+     - 60.576 / 60.577
+     - 58.510 / 58.511
+     - 57 to 63
+   * - noise (uVrms)
+     - 4.356 / 4.356
+     - 4.224 / 4.223
+     - 4.545 / 4.545
+     - at most 10
+   * - thd (%)
+     - 0.102 / 0.100
+     - 0.159 / 0.162
+     - 0.054 / 0.050
+     - at most 1
+   * - settle (%)
+     - 0.473 / 0.577
+     - 0.748 / 0.954
+     - 0.366 / 0.590
+     - at most 1
+   * - phase_margin (degrees)
+     - 75.33 / 75.40
+     - 81.60 / 81.60
+     - 68.63 / 68.64
+     - at least 60
+   * - supply (uA)
+     - 38.744 / 38.744
+     - 38.484 / 38.484
+     - 39.057 / 39.057
+     - at most 40
+   * - mx_min_ua (uA, stretch)
+     - 0.0977 / 0.0969
+     - 0.0965 / 0.0952
+     - 0.0992 / 0.0982
+     - at least 0.1
+   * - recon_gain_met (dB)
+     - 59.617 / 59.648
+     - 60.609 / 60.634
+     - 58.528 / 58.525
+     - 57 to 63
+   * - vout_spread (V^2, 40 samples at tt)
+     - 0.02120 / 0.02247
+     -
+     -
+     - at most 0.03674
+   * - gain_sigma (40 samples at tt, stretch)
+     - 2.90 % / 2.83 %
+     -
+     -
+     - at most 2 %
+
+The DC levels, ti_tau, the high-pass corners (also at 70 C), the reset
+pedestal and the servo's residual moved by less than 0.1 %, and
+noise_sampled by less than 0.02 uVrms. The pooled spread is 0.146 V now
+against 0.150 V before. A pooled sigma over 600 rows is known to about
+3 %, so the two differ by about what 40 samples resolve, and the 2 % that
+the length term adds by hand is not visible.
+
+The other devices of many equal units were tried the same way, each in a
+copy of the project, by the settle testbench at tt on one core each (`signoff
+sim signoff/channel.toml settle --schematic --corner tt --samples 0 -j 1`,
+2026-12-24, four copies at once and then two, each against the present
+design run beside it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn as
+     - MOS devices in the testbench
+     - Wall time (s), copy / present design
+     - Kept because
+   * - bias.nlo_diode and plo_diode as 2 fingers of 50/2, their 2/2
+       outputs kept
+     - 602
+     - 364 / 436
+     - each 50:1 ratio rests on identical units. Drawn wide, the ratio
+       moved by the narrow-width effect, and f_hp went from 0.191 to
+       0.210 Hz at tt and from 0.168 to 0.183 Hz at 70 C (ac testbench in
+       the same copy)
+   * - preamp.cin as 2 x 2 units of 40.44 um
+     - 698
+     - 393 / 436
+     - a dummy ring of 40.44 um units takes 4 x 4 units, 26,200 um2 of MIM
+       against 10,221, and a 16-tile column would then hold 419,000 um2,
+       far past the kit's MIM.gR of 174,800
+   * - conveyor.rt as 13, tref_top and tref_bottom as 75 and 50 segments
+       of 0.5/100 rppd
+     - 698
+     - 391 / 413
+     - Rt's body is part of ti's capacitance (settle read 0.464 against
+       0.473 % at tt in that copy), and the sizing step sets Rt
+
+The follower's source (32 units of pb), the sink, the tail and the k copy
+are ratios of unit devices as well and stay units. The servo's own devices
+(servo_load, 20 units a side) are left to the servo's redesign.
 
 Operating point
 ---------------
@@ -187,7 +321,13 @@ points to benches/nodeset.py. The options are gmin = 1e-15 S, four decades below
 PSP devices take none), reltol = 1e-6, abstol = 1e-16 A and itl1 = 1000.
 Newton still fails now and then at one servo level and converges a few
 tens of microvolts away, so the search stops as soon as it is close
-enough, to keep the operating points few.
+enough, to keep the operating points few. A deck retries 0.3 mV further on
+after a failed operating point, but signoff voids any run in which ngspice
+printed an error. With M1 in 20 fingers the settle testbench's search,
+which started at -1.21 V, failed once at -1.23879 V at tt, so settle and
+recon now start at -1.23 and -1.24 V, next to tt's level of -1.2388 V.
+They then take two operating points at tt and four at slow and fast
+(run scan20). Each start must follow the design when its level moves.
 
 DC levels and the ac testbench
 ------------------------------
@@ -444,8 +584,8 @@ plus the follower's VSG, and the top is where the follower's current source
 leaves saturation. It must hold the signal of a 1 mVpp input, A x 1 mV
 (0.957 V at tt), and ±3 sigma of the rows' spread. Until the spread
 testbench exists, sigma comes from the kit's mismatch formula. A threshold
-sigma of 4.5 mV um over the square root of a 10/2 finger's area gives
-1.01 mV a finger, and 100 separate fingers give 0.10 mV at M1's gate. At
+sigma of 4.5 mV um over the square root of a 50/2 finger's area gives
+0.45 mV a finger, and 20 separate fingers give 0.10 mV at M1's gate. At
 the output that is 0.10 mV x A / a_in = 0.10 mV x 956.8 / 0.696 = 0.14 V.
 With out at 1.988 V at tt (ac testbench), the signal leaves 3.1 - 1.988 -
 0.479 = 0.63 V above and 1.988 - 0.479 - 0.95 = 0.56 V below, which is 4.6
@@ -771,8 +911,9 @@ row B for a frame (50 us), then the two alternate a slot (3.125 us) at a
 time, six slots with the new row's edge on time, 2 ns late and 2 ns early,
 in both orders. With stress_cases = 1, which signoff/channel_long.toml sets
 (make long, not CI), four more slots follow with the edge 20 ns late and
-20 ns early, and the maximum step drops from 100 to 20 ns (parameter
-step). The inputs are stepped at 0.2 us by the amount that puts each row's
+20 ns early. The maximum step is 20 ns (parameter step), and a pulse source
+of its own puts a breakpoint at every instant where the post script judges
+a slot, so that the step never moves the instant read. The inputs are stepped at 0.2 us by the amount that puts each row's
 output where the case wants it, less the selection's shift, which a short
 run with row A selected measures first (scan_shift_v). The cases put row A
 at 3.1 V and row B at 0.95 V (full), both 50 mV apart near the top (3.05
@@ -792,56 +933,61 @@ each judged hand-over's first edge to its judged instant (mx_min_ua). A
 step between the references that misses gain times the input step by more
 than 20 % fails the run.
 
-Figures of the sign-off run (run signoff-2026-12-24, 100 ns steps):
+Figures with M1 in 20 fingers of 50/2 and 20 ns steps (`signoff sim
+signoff/channel.toml settle recon --schematic --corner tt,slow,fast
+--samples 0 -j 6`, run scan20 on 2026-12-24 in the work tree), beside those
+of the sign-off run signoff-2026-12-24 with M1 in 100 fingers of 10/2 and
+100 ns steps:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
+     - tt, now / before
+     - slow, now / before
+     - fast, now / before
    * - error_pct_full (%)
-     - 0.577
-     - 0.834
-     - 0.322
+     - 0.473 / 0.577
+     - 0.694 / 0.834
+     - 0.263 / 0.322
    * - error_pct_small_top (%)
-     - 0.262
-     - 0.954
-     - 0.362
+     - 0.258 / 0.262
+     - 0.748 / 0.954
+     - 0.129 / 0.362
    * - error_pct_small_bottom (%)
-     - 0.526
-     - 0.316
-     - 0.590
+     - 0.235 / 0.526
+     - 0.422 / 0.316
+     - 0.366 / 0.590
    * - error_pct, the worst (%)
-     - 0.577
-     - 0.954
-     - 0.590
+     - 0.473 / 0.577
+     - 0.748 / 0.954
+     - 0.366 / 0.590
    * - idle_frame_error_pct (%)
-     - 0.081
-     - 0.169
-     - 0.060
+     - 0.056 / 0.081
+     - 0.093 / 0.169
+     - 0.046 / 0.060
    * - mx_min_ua (uA)
-     - 0.0969
-     - 0.0952
-     - 0.0982
+     - 0.0977 / 0.0969
+     - 0.0965 / 0.0952
+     - 0.0992 / 0.0982
    * - drift_uv_per_us, the steepest (uV/us)
-     - -10.0
-     - 9.1
-     - -14.0
+     - -4.4 / -10.0
+     - -3.6 / 9.1
+     - -5.1 / -14.0
    * - step_v_full (V)
-     - -2.125
-     - -2.116
-     - -2.129
+     - -2.125 / -2.125
+     - -2.117 / -2.116
+     - -2.130 / -2.129
 
-The worst case is the full range from B to A with the new row 2 ns early
-at tt, the small step near the top from A to B 2 ns late at slow, and the
-small step near the bottom from A to B 2 ns early at fast. The settle row
-(at most 1 %) is met at every corner, with 0.046 % to spare at slow.
-Mx's least current comes in the full-range case when out falls (A to B),
-0.3 us after the hand-over, where Mx must drop from 0.69 to 0.34 uA and
-undershoots. It misses the project's stretch row of 0.1 uA by 2 to 5 %
-(listed on signoff/pending).
+The worst case is the full range at tt, the small step near the top at
+slow and the small step near the bottom at fast. The settle row (at most
+1 %) is met at every corner, with 0.252 % to spare at slow. Most of the
+change from the earlier figures is the step and not M1 (see "Time step"
+below, where the 100-finger design gave 0.761 % at slow with 20 ns
+steps). Mx's least current comes in the full-range case when out falls
+(A to B), where Mx must drop from 0.69 to 0.34 uA and undershoots. It
+misses the project's stretch row of 0.1 uA by 1 to 4 % (listed on
+signoff/pending).
 
 The figures of the first schematic (5.1 pF, 12 uA follower, references
 taken from the long slots) were 8.5, 8.9 and 7.4 % on the full range and
@@ -910,7 +1056,8 @@ charge in mind.
 Drift and ripple
 ^^^^^^^^^^^^^^^^
 
-Every reference drifts at about 9 to 14 uV/us at out, away from the middle of
+With M1 in 100 fingers of 10/2 every reference drifted at about 9 to 14 uV/us
+at out (3.6 to 5.1 uV/us with 20 fingers of 50/2, run scan20), away from the middle of
 the range for a row held near the top and towards it for a row near the
 bottom. Four reference runs of row A in the full case at tt (in a copy of
 the run folder, one run each) show where it comes from: with its input
@@ -937,12 +1084,51 @@ exciting the loop's own modes, and at 7.7 uV it is at most 0.017 % of a
 Time step
 ^^^^^^^^^
 
-The settle row is met with 100 ns steps in CI. The same runs with 50 ns
-steps (`signoff sim signoff/channel.toml settle --schematic --corner
-tt,slow --samples 0 --at step=50n`) and the long configuration's 20 ns
-steps (`signoff sim signoff/channel_long.toml settle --schematic --corner
-tt,slow,fast --samples 0`, which judges the same six slots before its
-20 ns ones) give:
+The settle testbench runs with 20 ns steps in CI. The post script judges
+each slot 5 ns before the next hand-over's first edge, which lies 0, 2 or
+20 ns before the slot's end, and the deck's source Vjudged puts a corner at
+25, 7, 5 and 4 ns before every slot boundary. Every judged instant is
+therefore a time point of the scan and of both reference runs, and
+verlay/measure/settle.py fails a run in which a judged instant lies more
+than 1 ps from a time point. Without the breakpoints the value was read
+by interpolation between points up to one step apart.
+
+With M1 in 20 fingers of 50/2 the same testbench at 10 ns steps
+(`signoff sim signoff/channel.toml settle --schematic --corner tt --samples
+0 --at step=10n` and the same at slow, runs step10tt and step10slow on
+2026-12-24) against the 20 ns figures of run scan20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (%)
+     - tt, 20 / 10 ns
+     - slow, 20 / 10 ns
+   * - error_pct_full
+     - 0.473 / 0.475
+     - 0.694 / 0.666
+   * - error_pct_small_top
+     - 0.258 / 0.265
+     - 0.748 / 0.778
+   * - error_pct_small_bottom
+     - 0.235 / 0.228
+     - 0.422 / 0.419
+   * - idle_frame_error_pct
+     - 0.056 / 0.058
+     - 0.093 / 0.067
+   * - mx_min_ua (uA)
+     - 0.0977 / 0.0980
+     - 0.0965 / 0.0968
+
+The 20 ns figures lie within 0.030 % of the 10 ns ones, against the tenth
+of the limit (0.1 %) that the settle row asks for. The worst figure at slow
+reads 0.748 % at 20 ns and 0.778 % at 10 ns, so the row keeps about 0.22 %
+at the finer step.
+
+The earlier study on the 100-finger design, before the breakpoints, is kept
+because it is why the step came down. With 100 ns steps in CI (`signoff
+sim signoff/channel.toml settle --schematic --corner tt,slow --samples 0
+--at step=50n` and the long configuration's 20 ns steps):
 
 .. list-table::
    :header-rows: 1
@@ -967,21 +1153,11 @@ tt,slow,fast --samples 0`, which judges the same six slots before its
      - 0.081 / 0.352 / 0.347
      - 0.169 / 0.391 / 0.099
      - 0.060 / 0.013
-   * - mx_min_ua (uA)
-     - 0.0969 / 0.0970 / 0.0969
-     - 0.0952 / 0.0961 / 0.0959
-     - 0.0982 / 0.0983
 
-The row is met at every step and corner, and the worst figure falls from
-0.954 % at 100 ns to 0.761 % at 20 ns (slow). The 100 ns figures are not
-within a tenth of the limit of the 20 ns ones, though: they differ by up to
-0.28 % (small_bottom at fast) and the frame's slot by 0.27 % at tt, in no
-steady direction between the cases. The small steps are judged to about
-50 uV at out, 50 nV at the gate, and each hand-over's transient is
-integrated differently at each step. A sign-off at 20 ns would cost about
-four times the settle testbench's share, so this stays open on
-signoff/pending (verlay:study:settle_step) with these figures, and the
-margin at slow (0.046 % at 100 ns) is smaller than the step's effect.
+The 100 ns figures differed from the 20 ns ones by up to 0.28 %
+(small_bottom at fast), in no steady direction between the cases, while
+the row kept 0.046 % at slow. M1 in 20 fingers made the 20 ns steps
+affordable in CI (section "Evaluation time").
 
 The 20 ns stress cases of the long configuration give 438, 2798 and
 2042 % at tt, slow and fast against the stretch row's 1 %. A 20 ns gap or
@@ -1025,37 +1201,30 @@ point and 100 ns steps. One operating point moves the figure by 0.25 % and
 the longer step by 1.0 %, far inside the row's margin.
 
 The planted fault tests/faults/input_area_quarter.patch draws M1's fingers
-(and the replica's, so that the column's current still matches M3) at 5/1
-in place of 10/2 um, a quarter of the area. Applied to a copy of the
-project, with the nodeset written again for it, `signoff sim
-signoff/channel.toml spread --schematic --corner tt --samples 10 -j 2`
-(run once on 2026-12-23, outside CI, 10 of the 40 samples to save time)
-gives a pooled variance of 0.0996 V^2, a sigma of 0.316 V, twice the
-0.159 V above, as M1's threshold sigma doubles. Its worst row sits at
-0.80 V, below the range. The ac testbench of the same copy gives 61.8 dB at
-tt. The row vout_spread catches the fault. It was a stretch row then and
-is binding now (the plan makes a project row binding once the design has
-met it), but the fault's rerun of 40 spread samples would cost about
-1,250 core-seconds, so it is not a [[fault]] of CI yet (section
-"Evaluation time").
+(and the replica's, so that the column's current still matches M3) at 25/1
+in place of 50/2 um, a quarter of the area. It is a [[fault]] of
+signoff/channel.toml that must fail vout_spread, and in the work tree's
+sign-off of 2026-12-24 (section "M1 in 20 fingers") the fault's copy gave
+a pooled variance of 0.0871 V^2 over the 40 samples, a sigma of 0.295 V
+against the design's 0.146 V and the row's 0.192 V, as M1's threshold sigma
+doubles. The fault's rerun took 214 s of wall time on five cores together
+with cc_removed.
 
-The same patch was applied again to a copy of the present design (commit
-f4120a8, 1.27 pF Cc and the 16 uA follower), with its nodeset written again
-by `make nodeset`, and run on 2026-12-24 outside CI: `signoff sim
-signoff/channel.toml ac noise --schematic --corner tt,slow,fast --samples 0`
-and `signoff sim signoff/channel.toml spread --schematic --corner tt
---samples 10`. The noise row, which the plan names for this fault, misses
-it: 3.98, 3.93 and 4.09 uVrms at tt, slow and fast, below the design's own
-4.36, 4.22 and 4.55 uVrms: at tt M1's share grows from 1.60 to 2.09 uVrms,
-but M3's falls from 3.28 to 2.57 uVrms as the gain rises by 2.2 dB.
-The gain reads 61.82, 62.59 and 60.93 dB, inside its window. The 10 spread
-samples give a pooled variance of 0.0894 V^2 against the row's 0.0367 V^2,
-so vout_spread would catch it. The 40-sample rerun would cost about 1,800
-core-seconds at the clean-clone run's 45.6 a sample, so the fault stays
-listed.
+The specification names the noise row for this fault, and the noise row
+misses it, as the channel architecture expected. On a copy of the present
+design with the patch, `signoff sim signoff/channel.toml ac noise
+--schematic --corner tt,slow,fast --samples 0` (2026-12-24, outside CI,
+with the committed nodeset) gives 3.98, 3.93 and 4.09 uVrms at tt, slow and
+fast, below the design's own 4.36, 4.22 and 4.55 uVrms. At tt M1's share
+grows from 1.60 to 2.09 uVrms, but M3's falls from 3.28 to 2.57 uVrms as
+the gain rises by 2.2 dB to 61.81 dB (62.58 dB at slow, 60.92 dB at fast,
+inside the gain row's window). The miss stays listed on signoff/pending.
+The same figures came out on the 100-finger design with the fault at 5/1
+um (3.98, 3.93 and 4.09 uVrms, commit f4120a8).
 
 The ac testbench's 40 samples give gain_sigma, the gain's sigma over its
-mean, of 2.85 % against the stretch row's 2 % (section "Mismatch at tt").
+mean, of 2.90 % with M1 in 20 fingers (2.85 % in the run of section
+"Mismatch at tt"), against the stretch row's 2 %.
 
 Reset
 -----

@@ -347,10 +347,9 @@ range (0.751 MHz at tt, 0.699 MHz at slow) and has its least margin at fast
 with out at 0.95 V (67.5 degrees). Rc exceeds 1/gm of Mx at every point, so
 the zero stays in the left half-plane. How far it moves depends on gm/Id
 of Mx, which falls from 16.9 /V at the bottom to 13.9 /V at the top at tt. The
-channel architecture (Conveyor loop) quotes 1.05 and 0.84 MHz at the
-operating point and the top at tt, and 0.66 MHz at the top at slow. At tt
-those need gm/Id near 18 /V, and with the kit's gm the zero lies 19 and
-20 % higher, and 23 % higher at slow's top. The slowest closed-loop pole
+channel architecture (Conveyor loop) first quoted 1.05 and 0.84 MHz at the
+operating point and the top at tt, and 0.66 MHz at the top at slow, which
+need gm/Id near 18 /V, and now quotes this model's figures. The slowest closed-loop pole
 is real and lies between 0.43 and 1.21 MHz. It is slower than 0.3 us at
 the top of the range at tt and slow and at slow's operating point (0.31 to
 0.37 us), and there it lies about a factor of two below the zero rather

@@ -250,8 +250,9 @@ issue takes it.
        the zero with its 1/gm_x term at the three range points and three
        corners, 2.19, 1.25 and 1.01 MHz at tt and 0.81 MHz at slow's top,
        and its crossing agrees with the loop testbench within 6 %. The
-       plan's 1.05 and 0.84 MHz at tt need a gm/Id of Mx that the kit does
-       not give, which is listed on signoff/pending as a find in the plan.
+       plan's first figures, 1.05 and 0.84 MHz at tt, needed a gm/Id of Mx
+       that the kit does not give, and its third revision quotes the hand
+       model's.
        The crossing targets are met (0.735 MHz at tt, 0.699 MHz at slow,
        bottom of the range), and the hand model's slowest closed-loop pole
        is 0.31 to 0.37 us at the top of the range at tt and slow, a factor
@@ -270,9 +271,12 @@ issue takes it.
      - The drift is the testbench's rshunt acting on the floating gate
        (28 times smaller in a run with rshunt at 1e14 Ohm), and the reference
        runs cancel it. The ripple is 1.3 to 7.7 uVpp and changes with the
-       step. The step study at 100, 50 and 20 ns keeps the row met at every
-       corner, but the 100 ns figures differ from the 20 ns ones by up to
-       0.28 %, more than a tenth of the limit, so this is listed on
-       signoff/pending (verlay:study:settle_step).
+       step. On the 100-finger design the 100 ns figures differed from the
+       20 ns ones by up to 0.28 %, more than a tenth of the limit. With M1
+       in 20 fingers CI runs 20 ns steps with a breakpoint at every judged
+       instant, and those figures lie within 0.030 % of a 10 ns run at tt
+       and slow (channel design notes, "Time step").
      - issue "Conveyor loop and output stage that settle every hand-over
-       inside its slot", listed as a miss
+       inside its slot" (drift, ripple, first step study), issue "M1 in 20
+       fingers of 50/2, so that every scanning testbench costs a third and
+       the layout step fits in CI" (the step met)
