@@ -1319,6 +1319,13 @@ segments would. The pedestal is read from the fitted line, so the drift
 does not enter it, but where the gate finally settles is not known from
 these runs.
 
+With M1 in 20 fingers of 50/2 (the work tree's sign-off of 2026-12-24,
+section "M1 in 20 fingers") the pedestal is 58.7, 60.4 and 58.3 mV and the
+recovery 0.0088, 0.0091 and 0.0088 ms at tt, slow and fast, and the drift
+after the release is -0.065, -0.162 and 0.009 mV/ms. At tt that is fifty
+times less than with 100 fingers, which points at the rounding over M1's
+fingers that the thd testbench also sees, but the runs do not prove it.
+
 Reconstruction
 --------------
 
@@ -1399,8 +1406,11 @@ residual_pct 0.014, 0.035 and 0.013 %, and crosstalk_pct 0.37, 0.25 and
 0.23 % at tt, slow and fast (`signoff sim signoff/channel.toml recon
 --schematic --corner tt,slow,fast --samples 0`, run chk on 2026-12-24).
 That crosstalk is far below the long form's 4.2 to 9.5 % on the first
-schematic, though the two forms differ in length. The long form has not
-been run on this design.
+schematic, though the two forms differ in length. With M1 in 20 fingers
+of 50/2 the short form gives 59.62, 60.61 and 58.53 dB, residual_pct
+0.019, 0.014 and 0.017 %, and crosstalk_pct 0.17, 0.24 and 0.25 % (run
+scan20, section "Settling"). The long form has not been run on this
+design.
 
 The residue after the fit is a few tenths of a percent of the 10 mV
 amplitude at out, so each sample of row 2 holds its row's signal. Row 3's
@@ -1535,101 +1545,119 @@ same deck.
 Evaluation time
 ---------------
 
-The clean-clone .ci/run of this design (`HOME=$(mktemp -d) taskset -c 0,1
-.ci/run` in a fresh clone, 2026-12-24, nothing else running) took 57.1
-minutes on two cores and ended in SIGNOFF OPEN for both configurations. The
-channel's testbenches took 2899 s of wall time and the planted fault
-cc_removed 371 s, and installation, builds, the unit tests and the
-primitives' sign-off the remaining 2.6 minutes. The core time of each
-testbench comes from its run folders' file times (`python3
-doc/runs/bench_times.py build/signoff/channel/spec`), to the second:
+The clean-clone .ci/run of commit 20ccec0, M1 in 20 fingers of 50/2
+(`HOME=$(mktemp -d) taskset -c 0,1 .ci/run` in a fresh clone, 2026-12-24,
+nothing else running on the machine), took 29.1 minutes (1,744 s) on two
+cores and ended in SIGNOFF OPEN for both configurations. Against the lines
+of the channel architecture's 50 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Plan (minutes)
+     - Measured (minutes)
+   * - installation, builds, unit tests and the primitives' sign-off
+     - 6
+     - 2.1
+   * - layout sign-off of the channel's cells
+     - 5
+     - none yet, no cell has a layout
+   * - the channel's testbenches
+     - 27
+     - 20.7 (1,239 s)
+   * - the planted faults (cc_removed and input_area_quarter)
+     - 10
+     - 6.3 (380 s)
+   * - the rerun of the first sizing trials
+     - 2
+     - none yet, the study does not exist
+   * - all
+     - 50
+     - 29.1
+
+The core time of each testbench comes from its run folders' file times
+(`python3 doc/runs/bench_times.py build/signoff/channel/spec`), to the
+second. The column "before" is the same sign-off of the design with M1 in
+100 fingers of 10/2 and settle at 100 ns steps (commit c8d4c4e, `HOME=$(mktemp
+-d) taskset -c 0,1 signoff run signoff/channel.toml` in a work tree of that
+commit on 2026-12-24, nothing else running), which took 48.2 minutes
+(2,892 s) for the channel's sign-off alone, cc_removed's 339 s included.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - Core time (s)
-     - Previous design (s)
-     - Plan's share (s)
+     - Core time now (s)
+     - Before (s)
+     - Now / before, a run
    * - ac at tt, slow and fast, and at 70 C
      - 6
-     - 35
-     - 34
-     - 500 with noise and thd
+     - 23
+     - 38
+     -
    * - ac, 40 mismatch samples at tt
      - 40
-     - 242
-     - 213
-     -
+     - 160
+     - 223
+     - 4.0 / 5.6 s a sample
    * - noise
      - 3
-     - 22
-     - 22
+     - 14
+     - 23
      -
    * - thd
      - 3
-     - 145
-     - 158
+     - 95
+     - 123
      -
    * - loop
      - 3
-     - 583
-     - 693
-     - 700
-   * - settle, 100 ns steps, three runs a case
+     - 93
+     - 563
+     - 31 / 188 s a corner
+   * - settle, three runs a case (now 20 ns steps, before 100 ns)
      - 3
-     - 1987
-     - 835 (one run a case)
-     - 900
+     - 1406
+     - 1700
+     - 469 / 567 s a corner
    * - spread, 40 mismatch samples at tt
      - 40
-     - 1633
-     - 1309
-     - 900
+     - 387
+     - 1340
+     - 9.7 / 33.5 s a sample
    * - reset
      - 3
-     - 64
-     - 95
-     - 300
+     - 32
+     - 58
+     -
    * - recon, 8 frames
      - 3
-     - 1072
-     - 848
-     - 600
+     - 259
+     - 931
+     - 86 / 310 s a corner
    * - all
      - 104
-     - 5782
-     - 4207
-     - 4500
+     - 2469
+     - 4999
+     -
 
-Settle takes 662 core-seconds a corner, since each case now runs three
-times (the scan and two reference runs), more than twice its share. Spread
-and recon also took about 25 % longer than on the previous design, whose
-nodeset still held the nodes inside the MIM units. The cause of that was
-not looked into. With cc_removed's rerun the channel's sign-off comes to
-about 6,350 core-seconds against the plan's 6,000, and the whole run has
-2.9 minutes left of its 60. The planted fault input_area_quarter, which
-would rerun spread's 40 samples (about 1,600 core-seconds, 14 minutes on
-two cores), does not fit, and shortening the short forms by count (the
-settle testbench's 10 us slot of row A, recon's frames) would win a few
-minutes at most. The budget stays open on signoff/pending
-(verlay:study:ci_budget).
+Loop, spread and recon came down three to six times with M1's devices.
+Settle now runs 20 ns steps and still costs less than it did at 100 ns,
+and it is now the largest share, 57 % of the testbenches' core time. The
+planted fault input_area_quarter reruns spread's 40 samples, and both
+faults together took 380 s of wall time. The line for the layout sign-off
+and the slower extracted netlists and the sizing rerun are still to come,
+so the budget row stays on signoff/pending (verlay:study:ci_budget) with
+these figures until they are measured.
 
-The sign-off run made in the work tree before the clean clone (run
-signoff-2026-12-24, `taskset -c 0,1 signoff run signoff/channel.toml`,
-which the figures of the other sections come from) took 61.1 minutes, but
-the other six cores ran the step study and the output-stage probes at the
-same time and every unchanged testbench took about 1.5 times as long
-(7269 core-seconds in all), so it is not used for the budget.
-
-Two changes brought the whole .ci/run from the 62.3 minutes that the plan
-quotes to 35.8 minutes, with the reset and recon testbenches added. The
-20 ns stress cases moved to signoff/channel_long.toml, so settle runs with
-100 ns steps (about 280 core-seconds a corner against about 630). Spread
-takes one operating point a sample, in place of the four of the servo's
-search, and 300 ns steps (33 s a sample against 65 s, section "Spread of
-the rows").
+Earlier timings, kept because the plan quotes them: the clean-clone .ci/run
+of the 100-finger design took 57.1 and 58.7 minutes while other
+simulations ran on the machine's other cores, and its testbenches took
+5,782 and 6,022 core-seconds in those runs against the 4,999 of the quiet
+run above. Timings made beside other work run about 1.2 to 1.5 times
+longer, so the two-core figures are taken with nothing else running.
 
 The long configuration, `taskset -c 5,6,7 signoff run
 signoff/channel_long.toml` on the same day, took about 11 minutes a corner

@@ -619,3 +619,5 @@ for example with a smaller current density in the replica, and the
 project's row on ac.f_hp_hz at 70 C will hold it.
 
 .. include:: design_review_second.rst
+
+.. include:: design_review_third.rst
