@@ -4,7 +4,9 @@ import pytest
 
 from verlay import checks
 from verlay.checks import ParameterError
-from verlay.primitives import cascode_mirror, guard_ring
+from verlay.primitives import cascode_mirror
+
+from conftest import drawn_ring
 
 GOOD = {"device": "sg13_hv_nmos", "w": 1.0, "l": 1.0, "reference": 1, "output": 2,
         "cascode_w": 2.0, "cascode_l": 0.5, "diode": True, "dummies": 1}
@@ -159,16 +161,5 @@ def test_layout_refuses_the_ring_before_drawing(monkeypatch):
     {**M3, "cascode_w": 29.02},
 ])
 def test_checked_ring_is_the_drawn_ring(monkeypatch, change):
-    drawn = []
-    reach = guard_ring.check_latch_up
-
-    def record(inner, advice=None):
-        drawn.append(inner)
-        reach(inner, advice)
-
-    monkeypatch.setattr(guard_ring, "check_latch_up", record)
     point = {**GOOD, **change}
-    layout = cascode_mirror.layout("cm", **point)
-    assert drawn[-1] == cascode_mirror.ring_inner(**point)
-    outline = layout.top_cell().bbox()
-    assert drawn[-1].inside(outline) and outline != drawn[-1]
+    assert drawn_ring(monkeypatch, cascode_mirror.layout, point) == cascode_mirror.ring_inner(**point)

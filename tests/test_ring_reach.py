@@ -6,7 +6,7 @@ from verlay.blocks import sizes
 from verlay.checks import ParameterError
 from verlay.primitives import diff_pair, guard_ring, pseudo_resistor
 
-from conftest import POINTS
+from conftest import POINTS, drawn_ring
 
 LIMIT = "more than the 20.0 um that latch-up rules LU.a and LU.b allow"
 PROBE = {"device": "sg13_hv_nmos", "w": 1.0, "l": 1.0, "fingers": 1}
@@ -100,24 +100,25 @@ def chain(w, l, segments=2):
     return lambda: pseudo_resistor.check(w, l, segments)
 
 
-def test_chain_just_short_enough_passes():
-    chain(100.0, 18.45)()
+CHAIN = [
+    # w, l just inside, the point one step past, the side that decides, what sets it, message, advice
+    (100.0, 18.45, (100.0, 18.455), "width", "l and segments",
+     r"bulk ring of 40\.010 x 103\.740 um inside has its middle 20\.005 um", "use a shorter l or fewer segments"),
+    (36.26, 20.0, (36.265, 20.0), "height", "w and segments",
+     r"bulk ring of 43\.100 x 40\.005 um inside has its middle 20\.003 um", "use a narrower w or fewer segments"),
+]
 
 
-def test_chain_just_too_long_fails_on_its_width():
-    text = refused(chain(100.0, 18.455), "width", "l and segments")
-    assert re.search(r"bulk ring of 40\.010 x 103\.740 um inside has its middle 20\.005 um", text), text
-    assert "use a shorter l or fewer segments" in text
+@pytest.mark.parametrize("w, l, past, side, setters, message, advice", CHAIN)
+def test_chain_just_inside_passes(w, l, past, side, setters, message, advice):
+    chain(w, l)()
 
 
-def test_chain_just_narrow_enough_passes():
-    chain(36.26, 20.0)()
-
-
-def test_chain_just_too_wide_fails_on_its_height():
-    text = refused(chain(36.265, 20.0), "height", "w and segments")
-    assert re.search(r"bulk ring of 43\.100 x 40\.005 um inside has its middle 20\.003 um", text), text
-    assert "use a narrower w or fewer segments" in text
+@pytest.mark.parametrize("w, l, past, side, setters, message, advice", CHAIN)
+def test_chain_one_step_past_fails_on_the_side_that_decides(w, l, past, side, setters, message, advice):
+    text = refused(chain(*past), side, setters)
+    assert re.search(message, text), text
+    assert advice in text
 
 
 def test_chain_extra_segment_adds_a_track_past_the_reach():
@@ -181,21 +182,6 @@ def test_channel_sizes_refuse_a_ring_past_the_reach(block, key, inside, past):
 
 def sweep(primitive):
     return [params for name, (kind, params) in POINTS.items() if kind == primitive]
-
-
-def drawn_ring(monkeypatch, layout, point):
-    drawn = []
-    reach = guard_ring.check_latch_up
-
-    def record(inner, advice=None):
-        drawn.append(inner)
-        reach(inner, advice)
-
-    monkeypatch.setattr(guard_ring, "check_latch_up", record)
-    cell = layout("cell", **point)
-    outline = cell.top_cell().bbox()
-    assert drawn[-1].inside(outline) and outline != drawn[-1]
-    return drawn[-1]
 
 
 @pytest.mark.parametrize("point", sweep("diff_pair") + [
