@@ -251,7 +251,13 @@ pedestal and the servo's residual moved by less than 0.1 %, and
 noise_sampled by less than 0.02 uVrms. The pooled spread is 0.146 V now
 against 0.150 V before. A pooled sigma over 600 rows is known to about
 3 %, so the two differ by about what 40 samples resolve, and the 2 % that
-the length term adds by hand is not visible.
+the length term adds by hand is not visible. Over the ac testbench's 40 samples the
+column now sits at 1.4903 to 1.5100 V (sigma 3.6 mV, 2.5 sigma inside its
+window, against 3.1 sigma in section "Mismatch at tt") and the servo's
+residual at -262 to 180 fA (sigma 105 fA). With other devices in the
+netlist the fixed seed gives other draws, so these are a new set of 40
+samples rather than the old ones moved, and both findings stay listed on
+signoff/pending.
 
 The other devices of many equal units were tried the same way, each in a
 copy of the project, by the settle testbench at tt on one core each (`signoff
