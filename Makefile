@@ -3,7 +3,7 @@
 # make images renders the datasheet pictures of doc/primitives.rst
 # make mc SAMPLES=N runs N mismatch samples of the ac and spread testbenches at tt
 # make nodeset writes the testbenches' nodeset files again from the ac testbench at 3.0, 3.3 and 3.6 V
-# make long   runs signoff/channel_long.toml (20 ns stress cases, the full-length recon and its noise check) and draws doc/images/recon.png
+# make long   runs signoff/channel_long.toml (the servo's leakage, 20 ns stress cases, the full-length recon and its noise check) and draws doc/images/recon.png
 
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 # nodes that a testbench source sets, which need no guess (ibias is fed by a current source and is kept)
-SOURCE_NODES = {"vdd", "v2", "sel", "sel_n", "vre", "in", "servo_level", "ti_hold"}
+SOURCE_NODES = {"vdd", "v2", "sel", "sel_n", "vre", "in", "servo_level", "ti_hold", "ti_offset"}
 NODE = re.compile(r"^[^\s()=,#]+$")
 
 

@@ -26,9 +26,10 @@ ti.
 The midband gain is a_in x gm1 x k x Rt x a_sf, with a_in the divider of Cin
 against M1's gate capacitance. The column servo compares ti with tref, a
 divider of vdd (0.4 vdd, so that out's centre moves with the top of the
-range), and integrates the difference onto Cs. Cs sets the gate of a long
-NMOS pair that steers between 0 and 1.5 uA of its tail into col, so the
-trim can add or remove 0.75 uA, 7 % of M3's 10.5 uA at its centre.
+range), and integrates the difference onto Cs, a 69 pF thick-oxide MOS
+capacitor. Cs sets the gate of a long NMOS pair that steers between 0 and
+1.5 uA of its tail into col, so the trim can add or remove 0.75 uA, 7 % of
+M3's 10.5 uA at its centre (see "Column servo").
 
 Cells and ports
 ---------------
@@ -59,8 +60,7 @@ Each MIM array is written without the shorted dummy units that its layout
 draws (LVS drops shorted dummies). The kit's cap_cmim puts 55 mOhm in series
 with its top plate, and on a node held only by M0 or by the servo's
 picoampere outputs those resistors leave the simulator unable to resolve
-the currents. For the same reason M0's gate and the servo's integrator take
-the bottom plate.
+the currents. For the same reason M0's gate takes the bottom plate.
 
 Sizes
 -----
@@ -123,12 +123,18 @@ Every finger is an instance of its own. Currents are ratios of ibias
    * - bias.vreb_follower
      - 1/1
      - holds the replica's drain a VSG below vreb, so the replica stays saturated when hot
-   * - bias.servo_pair, servo_load, servo_out, servo_mirror
-     - 2/2, 20 x 2/2, 0.3/20, 0.3/20
-     - the servo's transconductor, its output scaled down 1,300 times to keep its loop slow; one nq finger bleeds through each load
+   * - bias.servo_follower, servo_tail, servo_line
+     - 2/2, 4 nlo units, 2/2
+     - NMOS followers at 10 nA that take ti and tref to the pair without loading ti, and the pair's 40 nA tail
+   * - bias.servo_pair, servo_load
+     - 0.3/20, 4 x 100/1
+     - a narrow, long PMOS pair in strong inversion, for a linear range of about 0.4 V; wide NMOS diodes as its loads
+   * - bias.servo_out, servo_mirror
+     - 0.3/20, 0.3/20
+     - the outputs, about 1:9,000 of the four loads, so that the servo delivers about 4.5 pA and crosses near 0.2 Hz
    * - bias.cs
-     - 3 x 4 units of 50 um
-     - 45 pF integrator
+     - 8 x 100/20 sg13_hv_nmos
+     - 69 pF MOS integrator in inversion, off the kit's MIM limit
    * - conveyor.pair, tail
      - 2 x 4/2 a side, 1 finger of nw
      - 0.5 uA tail. While the pair slews, its tail current flows through Cc into col; with 2 uA it outran Mx's least current (0.34 uA) and cut Mx off, and col then recovered at 0.34 uA over 5 to 10 us (settle testbench, section Scanning)
@@ -294,8 +300,8 @@ design run beside it):
        0.473 % at tt in that copy), and the sizing step sets Rt
 
 The follower's source (32 units of pb), the sink, the tail and the k copy
-are ratios of unit devices as well and stay units. The servo's own devices
-(servo_load, 20 units a side) are left to the servo's redesign.
+are ratios of unit devices as well and stay units. The servo's loads are
+four fingers of 100/1 each, the widest finger the device layer draws.
 
 Operating point
 ---------------
@@ -391,10 +397,10 @@ clean clone of the commit that brought the conveyor's tail to 0.5 uA:
      - -0.159
      - -0.6 to 0.6
    * - servo_residual_fa (fA)
-     - -17
-     - -8
-     - -301
-     - -75 to 75
+     - 31.9
+     - 31.4
+     - 32.5
+     - -1,400 to 1,400
    * - gate_leak_fa (fA), net current onto M0's gate
      - -1.04
      - -0.95
@@ -406,9 +412,9 @@ clean clone of the commit that brought the conveyor's tail to 0.5 uA:
      - 0.029
      - printed
    * - idd_ua (uA)
-     - 34.71
-     - 34.46
-     - 35.02
+     - 38.86
+     - 38.60
+     - 39.17
      - at most 40
    * - gain_db (dB) at 1 kHz
      - 59.62
@@ -421,9 +427,9 @@ clean clone of the commit that brought the conveyor's tail to 0.5 uA:
      - 842.5
      -
    * - f_hp_hz (Hz)
-     - 0.191
-     - 0.181
-     - 0.196
+     - 0.247
+     - 0.265
+     - 0.235
      - at most 1 (stretch)
    * - f_lp_hz (MHz)
      - 0.86
@@ -431,8 +437,9 @@ clean clone of the commit that brought the conveyor's tail to 0.5 uA:
      - 0.99
      -
 
-At 70 C (the row highpass_hot, `at = {temp = 70}`), f_hp_hz is 0.168, 0.158
-and 0.177 Hz at tt, slow and fast, against 0.5 Hz, and the gain is 58.59,
+At 70 C (the row highpass_hot, `at = {temp = 70}`), f_hp_hz is 0.261, 0.275
+and 0.251 Hz at tt, slow and fast with the new servo, against 0.5 Hz, and
+the gain is 58.59,
 59.56 and 57.48 dB. The fast corner at 70 C sits 0.48 dB above the gain
 row's lower limit, so the sizing study should aim the gain nearer the middle
 of its window.
@@ -445,16 +452,10 @@ device in weak inversion needs (`signoff sim signoff/channel.toml ac
 --schematic --corner tt,slow,fast --samples 0`, run on 2026-12-23 at the
 commit that added the figure).
 
-The servo's residual current is the real finding of this table. With ti at
-tref, the servo's output still delivers -301 fA at fast and -0.93 pA at fast
-and 70 C, while its scaled-down outputs can deliver only about 150 fA either
-way. The leakage of the output devices' drains and the inaccuracy of the
-sub-picoampere mirror swamp the integrator, so at fast the servo would walk
-its output to a rail instead of holding ti at tref. The row servo_residual
-fails at fast and stays listed. The fix is a servo whose output current is
-far above the leakage at its node, which needs either a much larger Cs or a
-smaller trim gain for the same unity-gain frequency; this is left to the
-sizing step.
+The first schematic's servo could not deliver its residual at fast (-301 fA
+at fast and -0.93 pA at fast and 70 C, against about 150 fA). The servo was
+redrawn for it, and the rows servo_residual, idd_ua and f_hp_hz above are
+those of the new servo (section "Column servo").
 
 Supply at 3.0 and 3.6 V
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -493,10 +494,10 @@ testbench at 3.0 and 3.6 V (`signoff sim signoff/channel.toml ac
      - -0.199 / -0.164
      - -0.216 / -0.189
      - -0.177 / -0.131
-   * - servo_residual_fa (fA) at 3.0 / 3.6 V
-     - -9 / -35
-     - -6 / -11
-     - -144 / -569
+   * - servo_residual_fa (fA) at 3.0 / 3.6 V, new servo
+     - 19.6 / 55.4
+     - 19.7 / 54.7
+     - 19.7 / 56.3
 
 ti follows 0.4 vdd, and vout_dc moves by 0.24 V for 0.6 V of supply, the
 reference's 0.4 V/V. With the range's top a fixed 0.2 V below vdd and its
@@ -504,20 +505,20 @@ bottom fixed, the range's centre moves by half the supply's change, 0.30 V,
 so at tt out sits 0.007 V below the centre at 3.0 V, 0.037 V at 3.3 V and
 0.067 V at 3.6 V, against a range of 1.85 V at 3.0 V. The gain moves by less than
 0.05 dB. The DC windows of the plan's table are set for 3.3 V, so v1 and
-vcas leave theirs at the other supplies by design; the servo's residual
-current grows to -569 fA at fast and 3.6 V (-1.55 pA at 70 C), the same
-finding as at 3.3 V. At 70 C the gain at fast and 3.0 V is 57.46 dB, 0.46 dB
+vcas leave theirs at the other supplies by design. The first servo's
+residual grew to -569 fA at fast and 3.6 V (-1.55 pA at 70 C); the new
+servo's row in the table comes from the run of section "Column servo". At 70 C the gain at fast and 3.0 V is 57.46 dB, 0.46 dB
 above the gain row's lower limit.
 
 Mismatch at tt
 ~~~~~~~~~~~~~~
 
 The ac testbench also runs 40 mismatch samples at tt (`signoff sim
-signoff/channel.toml ac --schematic --corner tt -j 2`, the configuration's
-default seed; the figures are those of the same .ci/run as the table
-above). All 40 found their operating point once the nodeset was written
-again from the present netlist (section "Operating point"). The spread over
-the 40 samples:
+signoff/channel.toml ac --schematic --corner tt -j 8`, the configuration's
+default seed, on the work tree of the servo of section "Column servo"). All
+40 found their operating point and every probe of the servo. The samples
+are drawn afresh whenever the netlist changes, so they are not those of the
+first schematic's run. The spread over the 40 samples:
 
 .. list-table::
    :header-rows: 1
@@ -528,58 +529,364 @@ the 40 samples:
      - Sigma
      - Window
    * - gain_db (dB)
-     - 59.22
-     - 60.28
-     - 0.247
+     - 59.31
+     - 60.03
+     - 0.177
      - 57 to 63
    * - gain_vv, sigma over mean
      -
      -
-     - 2.85 %
+     - 2.04 %
      - at most 2 % (gain_sigma, stretch)
    * - col_v (V)
-     - 1.4930
-     - 1.5061
-     - 0.0032
+     - 1.4924
+     - 1.5055
+     - 0.0033
      - 1.49 to 1.51
    * - vout_dc (V)
-     - 1.985
-     - 1.990
-     - 0.0014
+     - 2.0047
+     - 2.0127
+     - 0.0022
      - 1.75 to 2.3
    * - trim_offset_v (V)
-     - -0.348
-     - -0.049
-     - 0.072
+     - -0.344
+     - -0.047
+     - 0.070
      - -0.6 to 0.6
    * - servo_residual_fa (fA)
-     - -236
-     - 357
-     - 111
-     - -75 to 75
+     - -692
+     - 694
+     - 352
+     - -1,400 to 1,400
+   * - servo_capacity_pa (pA)
+     - 3.39
+     - 5.59
+     - 0.45
+     - at least 4.2
+   * - centring_error_v (V)
+     - -0.066
+     - 0.054
+     - 0.030
+     - -0.1 to 0.1 (at fast, 70 C, 3.6 V)
    * - f_hp_hz (Hz)
-     - 0.128
-     - 0.281
-     - 0.036
+     - 0.207
+     - 0.300
+     - 0.023
      - at most 1 (stretch)
    * - idd_ua (uA)
-     - 34.00
-     - 35.29
-     - 0.35
+     - 37.68
+     - 39.96
+     - 0.55
      - at most 40
 
-Three findings. The gain's spread misses the stretch row gain_sigma (2.85 %
-against 2 %), and which of M1's gm, the sink and Rt sets it is for the
-sizing step to find. The column's level sits 3.1 sigma inside its ±10 mV
-window: the conveyor's input pair, whose diff_pair candidate also misses
-its own mismatch row, sets this offset, and about one column in 500 would
-leave the window. The trim keeps its gate inside its range with 3.5 sigma
-to spare at the worse end (-0.348 V against -0.6 V, 5.8 sigma from the
-nominal value), which is the mismatch run of the servo that the review asks
-for (R13); but the servo's residual current spreads by 111 fA, so with
-mismatch the servo misses its capacity at tt as well, not only at fast. The
-rows judge the nominal run alone, so these three are listed on
-signoff/pending.
+The gain's spread misses the stretch row gain_sigma (2.04 % against 2 %),
+and which of M1's gm, the sink and Rt sets it is for the sizing step to
+find. The column's level sits 2.6 sigma inside its ±10 mV window: the
+conveyor's input pair sets this offset (verlay:case:col_offset). The trim
+keeps its gate inside its range with 3.7 sigma to spare at the worse end
+(-0.344 V against -0.6 V), which is the mismatch run of the servo that the
+review asks for (R13).
+
+The servo's residual is where mismatch shows most. The output mirrors carry
+about 2.2 pA each at balance, and their threshold mismatch moves that by
+several percent, so the residual spreads by 352 fA and ti's centring error
+by 30 mV. Every sample stays inside the residual's window, and in every
+sample the residual is at most 0.20 of that sample's own capacity, against
+the plan's third. The centring error is judged only on the nominal run at
+fast, 70 C and 3.6 V; over these samples it reaches 66 mV, and at 3.2
+sigma about one column in 700 would be centred more than 0.1 V off. That
+offset is common to the column's 16 rows and is listed as
+verlay:case:servo_offset.
+
+Column servo
+------------
+
+The servo holds ti at tref on average, so that every column's output sits
+in the middle of its range whatever the column-common error of M1 against
+M3. It compares ti with tref, integrates the difference onto Cs and steers
+the trim pair, which adds to or takes from M3's current. For a row that
+stays selected the loop is a second high-pass after M0's own. Any current
+that reaches the integrator's node other than the servo's own output has to
+be balanced by that output, so it moves ti by I / gm_s, where gm_s is the
+transconductance from ti to the integrator's node.
+
+The first servo could not do this. With ti at tref it still delivered
+-301 fA at fast and -1.55 pA at fast, 70 C and 3.6 V, while its outputs,
+scaled 1,300 times down from a pair on 0.2 nA, gave 150 fA at most. An
+operating-point probe of its devices showed why: the integrator's own
+junctions leaked 14 fA, but 1.5 pA was GIDL in the PMOS copy of the ti
+side, whose drain sat 3.2 V below its gate at the input of the NMOS mirror
+that then copied it onto the node. The kit's hv PMOS gives 0.6 fA of GIDL
+per um of width at 1.0 V from drain to gate and 260 fA at 2.0 V; its hv
+NMOS has none.
+
+The new servo is built so that no PMOS of the output path sees a large
+drain-to-gate voltage:
+
+* Two NMOS followers (2/2 at 10 nA) take ti and tref about 0.65 V down to
+  the pair's gates. A first pair of ten 0.3/20 fingers in series with its
+  gates straight on ti added about 0.28 pF there and pushed ti_tau to
+  0.253 us at slow, against 0.25 us.
+* The pair is PMOS, 0.3/20 a side on a 40 nA tail, in strong inversion, so
+  that its output saturates only at about 0.4 V of input instead of the
+  70 mV of a pair in weak inversion. Its n-well is tied to its sources.
+* Its loads are NMOS diodes of 4 x 100/1. The tref side's copy (0.3/20)
+  sinks from the integrator directly. The ti side's copy feeds a PMOS
+  mirror (0.3/20) whose output sources into the integrator. That PMOS
+  mirror sits at vdd less its VSG, and the integrator 1.1 to 1.3 V below
+  vdd, so both PMOS devices keep their drains within about 1 V of their
+  gates. The large voltages fall on the NMOS copies.
+* A plo unit (0.2 nA) bleeds into each load, so that neither output falls
+  to femtoamperes when the pair is overdriven.
+* Cs is eight sg13_hv_nmos fingers of 100/20 in inversion (16,000 um2),
+  which the kit's MIM limit does not count. Read from the integrator's
+  impedance at 10 Hz it is 66.6 to 72.2 pF over the corners. The old 45 pF
+  MIM array took 30,000 um2.
+* The trim pair is unchanged, so G, the gain from the integrator to ti, is
+  6.0 to 8.3 and the trim still covers 7 % of M3's current either way.
+
+Two choices of the plan were not taken. A pair drawn as ten 0.3/20 fingers
+in series (0.3/200) had a linear range of 0.5 to 0.6 V, but Newton failed
+on the series fingers' inner nodes whenever the ac testbench held ti more
+than 50 mV below tref, so the pair is one finger on a larger tail. The
+integrator's node is not guarded by a well tied to a buffered copy of it.
+Its only junctions are the two output drains, 0.3 um wide, and they leak
+7.6 fA at fast, 70 C and 3.6 V, which moves ti by 0.6 mV; a buffer would
+bring an offset and a current of its own to save that. G was not lowered
+towards the plan's 3.2 either. It enters the centring error only through
+the leakage term, which is already 0.6 mV, and a trim pair with half the
+gain needs twice the swing at its gate, while the pair's common source
+already sits at 0.41 V at slow and 3.0 V, at the edge of its tail's
+compliance.
+
+Figures
+~~~~~~~
+
+`signoff sim signoff/channel.toml ac --schematic --corner tt,slow,fast
+--samples 0 --at temp=27,70 --at vdd=3.0,3.3,3.6 --at servo_leak=1 -j 6`,
+run on the work tree of this servo; the capacities are from the same
+command without servo_leak, after the capacity's probe moved from 0.8 to
+0.5 V. With servo_leak = 1 the ac testbench
+also prints the junction and GIDL currents of the two drains on the node
+from the schematic's device names (servo_leak_fa, positive into the node),
+with the output devices at the operating point that the servo-level search
+finds. The testbench's other servo figures are measured in every run:
+servo_residual_fa is what the servo delivers with ti held at tref,
+servo_gm_ps comes from ti held 10 mV either side of tref, servo_capacity_pa
+is the lesser of what it delivers with ti held 0.5 V either side (96 % of
+what the fully steered pair gives, in a probe of the transconductor alone;
+at 0.6 and 0.8 V Newton failed in 9 of 40 mismatch samples),
+centring_error_v is the residual over gm_s, servo_fu_hz is the frequency
+at which the integrator's impedance to a current falls 3 dB, and servo_g
+is ti over the integrator at 1 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residual (fA)
+     - Leakage (fA)
+     - gm_s (pS)
+     - Capacity (pA)
+     - Centring error (mV)
+     - G
+     - f_u (Hz)
+     - f_hp (Hz)
+   * - tt
+     - 31.9
+     - -0.3
+     - 11.80
+     - 4.57
+     - 2.71
+     - 7.77
+     - 0.210
+     - 0.247
+   * - slow
+     - 31.4
+     - -0.4
+     - 12.08
+     - 4.75
+     - 2.60
+     - 8.19
+     - 0.236
+     - 0.265
+   * - fast
+     - 32.5
+     - -0.3
+     - 11.57
+     - 4.40
+     - 2.81
+     - 7.32
+     - 0.186
+     - 0.235
+   * - tt, 70 C
+     - 53.6
+     - 8.2
+     - 12.65
+     - 5.12
+     - 4.23
+     - 7.23
+     - 0.210
+     - 0.261
+   * - slow, 70 C
+     - 53.4
+     - 7.9
+     - 12.86
+     - 5.28
+     - 4.15
+     - 7.63
+     - 0.235
+     - 0.275
+   * - fast, 70 C
+     - 54.6
+     - 8.7
+     - 12.48
+     - 4.98
+     - 4.38
+     - 6.81
+     - 0.188
+     - 0.251
+   * - fast, 70 C, 3.0 V
+     - 36.2
+     - 9.4
+     - 12.18
+     - 4.87
+     - 2.97
+     - 6.77
+     - 0.183
+     - 0.245
+   * - fast, 70 C, 3.6 V
+     - 87.4
+     - 7.6
+     - 12.84
+     - 5.11
+     - 6.81
+     - 5.96
+     - 0.168
+     - 0.241
+   * - slow, 27 C, 3.0 V
+     - 19.7
+     - -0.2
+     - 11.80
+     - 4.62
+     - 1.67
+     - 8.26
+     - 0.234
+     - 0.263
+
+The residual is not leakage but the output mirrors' own error: at fast,
+70 C and 3.6 V the PMOS mirror sources 2,941 fA and the NMOS copy sinks
+2,855 fA, so the residual is 3 % of the current each side carries at
+balance. It grows with the supply because the two copies' drains sit at
+different voltages. The worst leakage, 7.6 to 9.4 fA when hot, is 1/450
+of the least capacity, and the worst centring error is 6.8 mV against the
+plan's 0.1 V. The kit's models give no gate current for Cs or the trim
+pair (cs_gate_fa is 0 in every run). The signs of the leakage figure were checked on
+one off NMOS and one PMOS at ff and 70 C (doc/runs/leak_sign.sp): each
+drain's terminal current equals ids - ijd + igidl to within the gmin
+current that ngspice puts across the device (2.4 and 1.2 fA).
+
+The rows are written from these figures. servo_residual's window is a
+third of the least capacity in any of the runs (4.30 pA at fast and 3.0 V),
+so ±1,400 fA, the plan's rule that the servo delivers at least three times
+what it has to balance. servo_capacity holds the capacity to at least
+three times that window, 4.2 pA. centring_error holds ti's error to 0.1 V
+at fast, 70 C and 3.6 V, the worst leakage. At 3.0 and 3.6 V the residual
+stays inside the window everywhere (19.6 to 87.4 fA).
+
+High-pass corner
+~~~~~~~~~~~~~~~~
+
+The ac testbench's AC sweep sees the servo, so f_hp_hz is the corner of
+two high-passes in a row, M0's own at f_0 and the servo's at f_u. For two
+first-order sections the 3 dB point is the root of
+((f_0^2 + f_u^2) + sqrt((f_0^2 + f_u^2)^2 + 4 f_0^2 f_u^2)) / 2. The
+testbench measures f_0 with the integrator shorted to its hold for AC
+(f_hp_m0_hz) and prints the hand figure as f_hp_hand_hz. It also prints
+f_u's hand figure G gm_s / (2 pi Cs) from the figures above
+(servo_fu_hand_hz). From the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_0 (Hz)
+     - f_u (Hz), measured / hand
+     - f_hp (Hz), measured / hand
+   * - tt
+     - 0.0977
+     - 0.2101 / 0.2104
+     - 0.2473 / 0.2462
+   * - slow
+     - 0.0880
+     - 0.2358 / 0.2363
+     - 0.2655 / 0.2637
+   * - fast
+     - 0.1095
+     - 0.1864 / 0.1866
+     - 0.2345 / 0.2332
+   * - fast, 70 C
+     - 0.1333
+     - 0.1876 / 0.1880
+     - 0.2511 / 0.2508
+
+The two agree within 0.7 %, which would catch a factor of 2 in f_u or a
+servo that was not in the loop at all. The hot corner sits at 0.275 Hz at
+most, against 0.5 Hz, and at 27 C the corner is 0.235 to 0.265 Hz, against
+1 Hz. M0's own corner is lower than the 0.19 Hz that the first schematic's
+f_hp_hz showed, which already held the first servo's loop at about
+0.15 Hz.
+
+Closed loop
+~~~~~~~~~~~
+
+benches/servo.sp checks the servo with nothing holding it. One row is
+selected, nothing scans, and a switch holds the integrator at vcas less
+0.2 V for the operating point, moves it to vcas plus start (-0.6 or
++0.6 V, the ends of the trim_use window) within 10 ms and opens at 20 ms.
+The transient runs 30 s in steps of at most 10 ms with Gear's method,
+reltol 1e-4 and abstol 1e-15. It prints ti's mean error from tref over the
+last 5 s (servo_final_mv), its drift over those 5 s, and the time from the
+release until ti stays within 10 mV of that final value (servo_settle_s).
+M0's gate keeps the ac testbench's inductor, which holds the femtoampere
+current of the operating point through the transient.
+
+In CI the testbench runs at fast, 70 C and 3.6 V, where the leakage is
+worst, and the row servo_final holds its final error to 0.1 V. Outside CI,
+`signoff sim signoff/channel.toml servo --schematic --corner tt,slow,fast
+--samples 0 --at start=-0.6,0.6 -j 6` ran the three corners, each at the
+row's 70 C and 3.6 V (40 s on six cores, work tree of this servo). The
+final error is set beside the ac testbench's centring error at the same
+corner and conditions, from the runs of "Figures":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 70 C, 3.6 V
+     - Final error from -0.6 / +0.6 V (mV)
+     - Centring error, ac testbench (mV)
+     - Settling from -0.6 / +0.6 V (s)
+   * - tt
+     - 6.68 / 6.68
+     - 6.67
+     - 7.0 / 11.3
+   * - slow
+     - 6.56 / 6.57
+     - 6.53
+     - 6.1 / 10.7
+   * - fast
+     - 6.80 / 7.16
+     - 6.81
+     - 8.4 / 12.3
+
+The two figures agree within 0.04 mV except in fast's +0.6 V case, whose
+final 5 s still wander by ±0.3 mV. From +0.6 V the integrator starts about
+0.75 V above its settled level, ti sits at its upper limit, 1.9 V above
+tref, and the servo slews the integrator down at its capacity, about
+70 mV/s, until ti comes back after about 9 s. The wander that the solver's
+tolerances leave on ti is why the final error is a mean: at tt and 27 C, a
+run with reltol 1e-5 instead of 1e-4 moved it by 0.13 mV and took about
+five times as long.
 
 Output range
 ------------

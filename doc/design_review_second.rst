@@ -194,13 +194,22 @@ issue takes it.
      - issue "Conveyor loop and output stage that settle every hand-over
        inside its slot"
    * - T2
-     - Row servo_residual is missed at fast (-301 fA against ±75 fA) and
-       listed on signoff/pending. The ac runs at 70 C and at 3.0 and 3.6 V
-       are made outside CI and recorded in the channel design notes ("DC
-       levels and the ac testbench", "Supply at 3.0 and 3.6 V"). Cs is
-       still a 45 pF MIM array (3 x 4 units of 50 um). There is no
-       centring-error row in signoff/channel.toml, and no closed-loop servo
-       testbench (benches/servo.sp) was found in the repository.
+     - The servo was redrawn (channel design notes, "Column servo"). The
+       1.5 pA of the first schematic was GIDL in the PMOS copy that fed
+       the NMOS mirror, with its drain 3.2 V below its gate; in the new
+       servo the ti side's copy is NMOS and feeds a PMOS mirror whose
+       drains stay within about 1 V of their gates. In
+       `signoff sim signoff/channel.toml ac --schematic --corner
+       tt,slow,fast --samples 0 --at temp=27,70 --at vdd=3.0,3.3,3.6 --at
+       servo_leak=1` the residual is 31.9, 31.4 and 32.5 fA at tt, slow
+       and fast and 87.4 fA at fast, 70 C and 3.6 V, where the node's
+       junctions leak 7.6 fA and the servo delivers 5.11 pA. Row
+       servo_residual (±1,400 fA, a third of the least capacity) is met
+       at the three corners, and the new row centring_error (6.8 mV
+       against 0.1 V at fast, 70 C and 3.6 V) is met. benches/servo.sp
+       releases the integrator from either end of the trim with no hold
+       on the servo, and its final error agrees with the ac testbench's
+       centring error (2.70 and 2.74 mV against 2.71 mV at tt).
      - issue "A column servo that holds the transimpedance node at every
        corner, hot, and over mismatch"
    * - T3
@@ -208,11 +217,12 @@ issue takes it.
        refuses an array whose MIM area with its dummies exceeds it, with an
        error that names the rule. tests/test_mim_array_checks.py has cases
        just inside and just past the limit and the failing draw. The
-       channel's arrays hold 10,221 (Cin), 75,000 (Cs), 3,549 (Cc) and 169
+       channel's arrays held 10,221 (Cin), 75,000 (Cs), 3,549 (Cc) and 169
        (Cti) um2. cascode_mirror's check now also runs the bulk ring's
        latch-up reach that only the layout used to refuse (a 57.24 um
-       cascode). Cs is still a MIM array, and the column and its DRC are
-       not built.
+       cascode). Cs is now a MOS capacitor (issue "A column servo that
+       holds the transimpedance node at every corner, hot, and over
+       mismatch"), and the column and its DRC are not built.
      - issue "Conveyor loop and output stage that settle every hand-over
        inside its slot" for the check, issue "A column servo that holds the
        transimpedance node at every corner, hot, and over mismatch" for Cs
@@ -228,9 +238,16 @@ issue takes it.
        inside its slot" (the stress cases moved, the timing of settle and
        of cc_removed)
    * - R17
-     - As for T2, nothing of the fix is built. Cs is MIM, the servo's
-       output devices are the scaled-down ones of the first schematic, and
-       neither the centring-error row nor the servo testbench exists.
+     - Cs is a 69 pF thick-oxide MOS capacitor (8 x 100/20 sg13_hv_nmos),
+       off MIM. The transconductor is a PMOS pair of 0.3/20 in strong
+       inversion behind two NMOS followers, which saturates at about 0.4 V
+       of input, so the servo delivers 4.3 to 5.4 pA at gm_s of 11.6 to
+       13.2 pS. The capacity is 450 times the worst leakage and 50 times
+       the worst residual of the nominal runs. f_u is 0.17 to 0.24 Hz and f_hp at most
+       0.275 Hz at 70 C. G stays at 6.0 to 8.3 and the node is not guarded
+       by a buffered well; both were left because the leakage term of the
+       centring error is 0.6 mV (channel design notes, "Column servo",
+       which gives the reasons).
      - issue "A column servo that holds the transimpedance node at every
        corner, hot, and over mismatch"
    * - R18

@@ -131,9 +131,10 @@ Where these cases stand
        make crossings, the loop when hot at low supply, the operating point
        when cold"
    * - R25
-     - The servo's Cs is still a 45 pF MIM array (verlay:case:servo_cs_mim
-       on signoff/pending), and no cell has a layout, so the kit's DRC has
-       not counted the channel's MIM. mim_array's own check refuses an
+     - The servo's Cs is now eight sg13_hv_nmos fingers of 100/20 in
+       inversion (69 pF, 16,000 um2 of gate), so the channel's MIM is Cin,
+       Cc and Cti alone (13,939 um2 with dummies). No cell has a layout, so
+       the kit's DRC has not counted it. mim_array's own check refuses an
        array past MIM.gR.
      - issue "A column servo that holds the transimpedance node at every
        corner, hot, and over mismatch", and the layout issues

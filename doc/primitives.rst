@@ -680,8 +680,9 @@ dummies (143 units, 361,084 um2) failed DRC on it, and the check now refuses
 such an array with an error that names the rule. At the largest unit of
 75 um, 3 x 3 with dummies (25 units, 140,625 um2) still passes and 4 x 4
 with dummies (202,500 um2) is refused. The channel's arrays hold 10,221 um2
-(Cin), 75,000 um2 (Cs) and 3,549 um2 (Cc) with their dummies, and 169 um2
-(Cti, which has none).
+(Cin) and 3,549 um2 (Cc) with their dummies, and 169 um2 (Cti, which has
+none). The servo's integrator, which took 75,000 um2 as a MIM array, is now
+a MOS capacitor.
 
 .. list-table::
    :header-rows: 1

@@ -184,3 +184,10 @@ def test_garbled_other_dump_fails(tmp_path):
     assert result.returncode == 1
     assert "low.txt:2:" in result.stderr
     assert output.read_text() == "old\n"
+
+
+def test_ti_offset_skipped(tmp_path):
+    path = write(tmp_path, "ti_offset = 0\nxdut.ti = 1.32\n")
+    text = nodeset.nodeset(nodeset.read(path), path)
+    assert "v(xdut.ti)" in text
+    assert "v(ti_offset)" not in text

@@ -1,6 +1,6 @@
 """Bias cell: the reference mirror and M3, the M1 and M0 replicas, the cascode levels and the column servo."""
 
-from ..primitives import cascode_mirror, mim_array
+from ..primitives import cascode_mirror
 from ..spice import Subckt
 from . import parts
 
@@ -12,8 +12,6 @@ def schematic(sizes, name="bias"):
     m3 = block["m3"]
     mirror = cascode_mirror.schematic(f"{name}_m3", "sg13_hv_nmos", m3["w"], m3["l"], 1, m3["output"],
                                       m3["cascode_w"], m3["cascode_l"], False, 1)
-    cs = block["cs"]
-    capacitor = mim_array.schematic(f"{name}_cs", cs["unit"], cs["rows"], cs["columns"], False)
     circuit = Subckt(name, PORTS)
     finger = {"w": m3["w"], "l": m3["l"], "count": 1}
     cascode = {"w": m3["cascode_w"], "l": m3["cascode_l"], "count": 1}
@@ -65,24 +63,39 @@ def schematic(sizes, name="bias"):
     parts.pmos(circuit, "R0F_", ["vss", "r0_d", "vreb", "vdd"], block["vreb_follower"])
     parts.pmos(circuit, "R0B_", ["vreb", "plo", "vdd", "vdd"], block["plo_diode"], 1)
 
-    # servo transconductor, its output scaled down by the load mirrors
-    parts.nmos(circuit, "SA_", ["sa", "tref", "st", "vss"], block["servo_pair"])
-    parts.nmos(circuit, "SB_", ["sb", "ti", "st", "vss"], block["servo_pair"])
-    parts.nmos(circuit, "ST_", ["st", "nq", "vss", "vss"], block["nq_diode"], 1)
-    # A fixed bleed through each load keeps the scaled outputs above the
-    # femtoamperes where leakage rules, also when the pair is overdriven
-    parts.nmos(circuit, "BA_", ["sa", "nq", "vss", "vss"], block["nq_diode"], 1)
-    parts.nmos(circuit, "BB_", ["sb", "nq", "vss", "vss"], block["nq_diode"], 1)
-    parts.pmos(circuit, "LA_", ["sa", "sa", "vdd", "vdd"], block["servo_load"])
-    parts.pmos(circuit, "LB_", ["sb", "sb", "vdd", "vdd"], block["servo_load"])
-    parts.pmos(circuit, "OA_", ["trim", "sa", "vdd", "vdd"], block["servo_out"])
-    parts.pmos(circuit, "OB_", ["sm", "sb", "vdd", "vdd"], block["servo_out"])
-    parts.nmos(circuit, "OM_", ["sm", "sm", "vss", "vss"], block["servo_mirror"])
-    parts.nmos(circuit, "ON_", ["trim", "sm", "vss", "vss"], block["servo_mirror"])
-    circuit.instance("CS", capacitor, ["vss", "trim"])
+    # Small NMOS followers take ti and tref down to the pair, so that the
+    # pair's gates add nothing to ti's capacitance
+    parts.nmos(circuit, "FA_", ["vdd", "tref", "fa", "vss"], block["servo_follower"])
+    parts.nmos(circuit, "FB_", ["vdd", "ti", "fb", "vss"], block["servo_follower"])
+    parts.nmos(circuit, "FAS_", ["fa", "nlo", "vss", "vss"], block["nlo_diode"], 1)
+    parts.nmos(circuit, "FBS_", ["fb", "nlo", "vss", "vss"], block["nlo_diode"], 1)
+
+    # servo transconductor: a long PMOS pair in strong inversion on its tail,
+    # for a wide linear range
+    parts.nmos(circuit, "SN_", ["sl", "nlo", "vss", "vss"], block["nlo_diode"], block["servo_tail"])
+    parts.pmos(circuit, "SL_", ["sl", "sl", "vdd", "vdd"], block["servo_line"])
+    parts.pmos(circuit, "ST_", ["st", "sl", "vdd", "vdd"], block["servo_line"])
+    parts.pmos(circuit, "SA_", ["sa", "fa", "st", "st"], block["servo_pair"])
+    parts.pmos(circuit, "SB_", ["sb", "fb", "st", "st"], block["servo_pair"])
+    parts.nmos(circuit, "LA_", ["sa", "sa", "vss", "vss"], block["servo_load"])
+    parts.nmos(circuit, "LB_", ["sb", "sb", "vss", "vss"], block["servo_load"])
+    # A bleed from the plo line into each load keeps the scaled outputs and
+    # their nodes above femtoamperes when the pair is overdriven
+    parts.pmos(circuit, "BA_", ["sa", "plo", "vdd", "vdd"], block["plo_diode"], 1)
+    parts.pmos(circuit, "BB_", ["sb", "plo", "vdd", "vdd"], block["plo_diode"], 1)
+
+    # tref's side sinks from the integrator, ti's side sources through a PMOS
+    # mirror. No PMOS of the output path then has its drain far below its
+    # gate, where the kit's GIDL current reaches picoamperes.
+    parts.nmos(circuit, "OA_", ["trim", "sa", "vss", "vss"], block["servo_out"])
+    parts.nmos(circuit, "OB_", ["sm", "sb", "vss", "vss"], block["servo_out"])
+    parts.pmos(circuit, "OM_", ["sm", "sm", "vdd", "vdd"], block["servo_mirror"])
+    parts.pmos(circuit, "ON_", ["trim", "sm", "vdd", "vdd"], block["servo_mirror"])
+    # Cs: a thick-oxide MOS capacitor in inversion, which the kit's MIM limit does not count
+    parts.nmos(circuit, "CS_", ["vss", "trim", "vss", "vss"], block["cs"])
 
     # trim: a pair steers part of its tail into the column
     parts.nmos(circuit, "T1_", ["col", "trim", "trim_s", "vss"], block["trim_pair"])
     parts.nmos(circuit, "T2_", ["vdd", "vcas", "trim_s", "vss"], block["trim_pair"])
     sink("TT", "trim_s", block["trim_tail"])
-    return [mirror, capacitor, circuit]
+    return [mirror, circuit]

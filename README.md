@@ -9,7 +9,7 @@ verlay is a Python library of layout primitives for the thick-oxide devices of I
 | `make` | builds every layout and netlist from source into build/ and signs them off with `signoff run`, the primitives (signoff/primitives.toml) and then the channel (signoff/channel.toml) |
 | `make test` | runs the unit tests, then the same build and sign-off (this is what CI runs) |
 
-Both set up what they need first (a venv in .venv with the packages of pyproject.toml). `make build` builds the views alone, and `python -m verlay.build CELL` builds one sweep point of design/sweeps.toml into build/gds/CELL.gds and build/spice/CELL.spice. `python -m verlay.blocks` writes the channel's schematics (preamp, bias, conveyor and channel) into build/spice/ from design/channel.toml. `make images` renders the pictures of doc/primitives.rst from the built layouts into doc/images/, where they are committed. `make long` runs the channel's long testbench forms in signoff/channel_long.toml (the 20 ns stress cases of settle, the reconstruction over 20 frames at the three corners, and six runs of 25 frames with white noise at tt), compares the noisy run's samples with the noise testbench's prediction, and draws doc/images/recon.png; it takes about 9 core-hours and is not part of CI.
+Both set up what they need first (a venv in .venv with the packages of pyproject.toml). `make build` builds the views alone, and `python -m verlay.build CELL` builds one sweep point of design/sweeps.toml into build/gds/CELL.gds and build/spice/CELL.spice. `python -m verlay.blocks` writes the channel's schematics (preamp, bias, conveyor and channel) into build/spice/ from design/channel.toml. `make images` renders the pictures of doc/primitives.rst from the built layouts into doc/images/, where they are committed. `make long` runs the channel's long testbench forms in signoff/channel_long.toml (the leakage onto the servo's integrator at fast, 70 C and 3.6 V, the 20 ns stress cases of settle, the reconstruction over 20 frames at the three corners, and six runs of 25 frames with white noise at tt), compares the noisy run's samples with the noise testbench's prediction, and draws doc/images/recon.png; it takes about 9 core-hours and is not part of CI.
 
 ## Tools
 
