@@ -337,7 +337,11 @@ enough, to keep the operating points few. A deck retries 0.3 mV further on
 after a failed operating point, but signoff voids any run in which ngspice
 printed an error. With M1 in 20 fingers the settle testbench's search,
 which started at -1.21 V, failed once at -1.23879 V at tt, so settle and
-recon now start at -1.23 and -1.24 V, next to tt's level of -1.2388 V.
+recon now start at -1.23 and -1.24 V, next to tt's level of -1.2388 V. After its search the ac testbench takes eight more operating points
+with ti held 10 mV, 0.25 V and 0.5 V either side of tref, stepping from
+one to the next, for the servo's figures (section "Column servo"). At 0.6
+and 0.8 V Newton failed in 8 or 9 of the 40 mismatch samples, in steps of
+0.4 V and of 0.2 V alike, so the probes stop at 0.5 V.
 They then take two operating points at tt and four at slow and fast
 (run scan20). Each start must follow the design when its level moves.
 
@@ -1292,8 +1296,17 @@ of the sign-off run signoff-2026-12-24 with M1 in 100 fingers of 10/2 and
      - -2.117 / -2.116
      - -2.130 / -2.129
 
-The worst case is the full range at tt, the small step near the top at
-slow and the small step near the bottom at fast. The settle row (at most
+The servo's redraw (section "Column servo") moved one case. In the
+sign-off run of its work tree (`signoff run signoff/channel.toml`, eight
+cores) the worst figures are 0.469, 0.826 and 0.363 % at tt, slow and
+fast, and the small step near the top rose from 0.258 and 0.748 % to
+0.328 and 0.826 % at tt and slow, while the other cases moved by less than
+0.01 %. In that case ti sits near 2.4 V, where the servo's pair is fully
+steered and its follower on ti drives the pair's gate from a 10 nA node;
+that this is the cause has not been shown by a run.
+
+Before the redraw the worst case was the full range at tt, the small step
+near the top at slow and the small step near the bottom at fast. The settle row (at most
 1 %) is met at every corner, with 0.252 % to spare at slow. Most of the
 change from the earlier figures is the step and not M1 (see "Time step"
 below, where the 100-finger design gave 0.761 % at slow with 20 ns
@@ -1857,6 +1870,19 @@ same deck.
 
 Evaluation time
 ---------------
+
+The clean-clone .ci/run of commit 0a93550, the servo's redraw
+(`HOME=$(mktemp -d) taskset -c 0,1 .ci/run` in a fresh clone, 2026-12-25,
+nothing else running on the machine), took 33.8 minutes (2,030 s) on two
+cores and ended in SIGNOFF OPEN for both configurations: installation,
+builds, unit tests and the primitives' sign-off 2.3 minutes, the channel's
+testbenches 24.1 (1,446 s, 2,883 core-seconds) and the planted faults 7.4
+(445 s). Against the run below, the ac testbench's 40 samples took 367
+core-seconds instead of 160 (9.2 s a sample, for the servo's eight probe
+operating points and two more AC sweeps), the servo testbench added 72, and
+loop took 300 instead of 93, 236 s of it at fast, where Newton now needs
+gmin stepping at every servo level that the bottom of the range searches
+(tt and slow took 30 and 33 s). Settle took 1,245 core-seconds.
 
 The clean-clone .ci/run of commit 20ccec0, M1 in 20 fingers of 50/2
 (`HOME=$(mktemp -d) taskset -c 0,1 .ci/run` in a fresh clone, 2026-12-24,

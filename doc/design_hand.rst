@@ -194,7 +194,11 @@ second high-pass, and together the two put the channel's 3 dB point at
 corner is 0.097 Hz. M0's noise is shaped by the gate's corner alone. The
 budget rule of the channel architecture (Budgets), which takes M0's share
 from the high-pass corner, therefore overstates it by about 1.4 at this
-point.
+point. The redrawn servo (channel design notes, "Column servo")
+crosses near 0.21 Hz at tt, so the channel's 3 dB point is now 0.247 Hz,
+while the gate's own corner, which the ac testbench now measures with the
+servo's loop cut (f_hp_m0_hz), is 0.098 Hz; the rule overstates M0's share
+by more still.
 
 Conveyor loop
 ~~~~~~~~~~~~~
