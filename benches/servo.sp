@@ -54,6 +54,5 @@ meas tran trim_final_v find trim_offset at=$&const.stop_time
 echo "servo_final_mv = $&final_mv"
 echo "servo_drift_mv_per_s = $&drift"
 echo "servo_settle_s = $&servo_settle_s"
-wrdata servo_wave.txt ti_error trim_offset
 .endc
 .end

@@ -88,8 +88,8 @@ SCHEMA = {
         "vcas_diode": pmos, "vpc_diode": pmos, "pb_diode": pmos, "nw_diode": nmos, "ncas_diode": nmos,
         "nlo_diode": nmos, "plo_diode": pmos, "nq_diode": nmos,
         "m0_replica": pmos, "m0_replica_sink": nmos, "vreb_follower": pmos,
-        "servo_follower": nmos, "servo_tail": count, "servo_line": pmos, "servo_pair": pmos, "servo_load": nmos, "servo_out": nmos, "servo_mirror": pmos,
-        "cs": nmos,
+        "servo_follower": nmos, "servo_tail": count, "servo_line": pmos, "servo_pair": pmos,
+        "servo_load": nmos, "servo_out": nmos, "servo_mirror": pmos, "cs": nmos,
     },
     "conveyor": {
         "pair": pair, "tail": count, "load": pmos, "mx": pmos, "copy": count, "cascode": pmos,
