@@ -60,7 +60,7 @@ Each MIM array is written without the shorted dummy units that its layout
 draws (LVS drops shorted dummies). The kit's cap_cmim puts 55 mOhm in series
 with its top plate, and on a node held only by M0 or by the servo's
 picoampere outputs those resistors leave the simulator unable to resolve
-the currents. For the same reason M0's gate takes the bottom plate.
+the currents. For the same reason M1's gate takes the bottom plate.
 
 Sizes
 -----
@@ -891,6 +891,16 @@ tref, and the servo slews the integrator down at its capacity, about
 tolerances leave on ti is why the final error is a mean: at tt and 27 C, a
 run with reltol 1e-5 instead of 1e-4 moved it by 0.13 mV and took about
 five times as long.
+
+After power-up the integrator starts near 0 V, where the trim pair steers
+none of its tail into the column, and out stays below the declared output
+range until the servo has charged Cs to its balance, 1.1 to 1.3 V below
+vdd, at about its capacity. By hand that takes at most 28 to 36 s at 27 C
+and 3.3 V, Cs at the balance (66.6 to 72.2 pF) times 2.0 to 2.2 V over the
+capacity (4.40 to 4.75 pA at tt, slow and fast, table in "Figures"). Cs is
+smaller while the integrator is below its fingers' threshold, so the climb
+ends sooner, but the channel is not read for about half a minute after
+power-up.
 
 Output range
 ------------

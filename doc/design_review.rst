@@ -206,6 +206,11 @@ CORNER --samples 0`.
        kept open as verlay:study:ci_budget, since the faults and the
        sizing rerun are estimates and spread and recon run over their
        shares
+   * - Start-up
+     - Cs starts near 0 V, so out stays below its range until the servo
+       charges Cs to balance, at most 28 to 36 s by hand.
+     - no row, since no requirement sets a start-up time (channel design
+       notes, "Closed loop")
 
 Findings
 --------
