@@ -207,8 +207,8 @@ CORNER --samples 0`.
        sizing rerun are estimates and spread and recon run over their
        shares
    * - Start-up
-     - Cs starts near 0 V, so out stays below its range until the servo
-       charges Cs to balance, at most 28 to 36 s by hand.
+     - Cs starts near 0 V, so out stays below its range for up to about
+       half a minute while the servo charges Cs to balance.
      - no row, since no requirement sets a start-up time (channel design
        notes, "Closed loop")
 
